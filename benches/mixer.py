@@ -1,0 +1,61 @@
+"""Mixer bench figures: gain, I/Q errors, power and switch-gate windows."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+LO = 2.4e9
+IF = 20e6
+SOURCE = 0.01
+SETTLE = 15e-9
+PERIOD_IF = 1.0 / IF
+GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
+
+
+def main(folder):
+    vdd = measure.corner_value("SIGNOFF_VDD")
+    vddlo = measure.corner_value("SIGNOFF_VDDLO")
+    start, stop = SETTLE, SETTLE + PERIOD_IF
+
+    gate_columns = [f"v(xdut.xfront.xcore.{gate})" for gate in GATES]
+    columns = ["v(if_i_p)", "v(if_i_n)", "v(if_q_p)", "v(if_q_n)", "i(vdd)", "i(vddlo)"] + gate_columns
+    run = measure.read_table(os.path.join(folder, "mixer.dat"), columns)
+    time = run["scale"]
+
+    # conversion gain and I/Q errors
+    in_phase = measure.tone(time, run["v(if_i_p)"] - run["v(if_i_n)"], IF, start, stop)
+    quadrature = measure.tone(time, run["v(if_q_p)"] - run["v(if_q_n)"], IF, start, stop)
+    measure.figure("gain_db", measure.gain_db(in_phase, SOURCE))
+    measure.figure("gain_db", measure.gain_db(quadrature, SOURCE))
+    measure.figure("phase_error_deg", measure.phase_error_deg(in_phase, quadrature))
+    measure.figure("gain_error_db", measure.gain_error_db(in_phase, quadrature))
+
+    # supply power, phase generator and bias reference included
+    power = -vdd * measure.average(time, run["i(vdd)"], start, stop)
+    power -= vddlo * measure.average(time, run["i(vddlo)"], start, stop)
+    measure.figure("power_mw", power * 1e3)
+    measure.figure("lo_power_mw", -vddlo * measure.average(time, run["i(vddlo)"], start, stop) * 1e3)
+
+    # switch-gate windows above turn-on, and edges
+    replica = measure.read_table(os.path.join(folder, "replica.dat"), ["i(vrep_d)"])
+    turn_on = measure.turn_on_voltage(replica["scale"], replica["i(vrep_d)"], vddlo)
+    measure.figure("turn_on_v", turn_on)
+    windows, rises, falls = [], [], []
+    for column in gate_columns:
+        windows.append(measure.pulse_window(time, run[column], turn_on, 1.0 / LO, start, stop))
+        rise, fall = measure.edge_times(time, run[column], 0.0, vddlo, start, stop)
+        rises.append(rise)
+        falls.append(fall)
+    measure.figure("window_min_pct", 100 * min(windows))
+    measure.figure("window_max_pct", 100 * max(windows))
+    measure.figure("edge_max_ps", 1e12 * max(rises + falls))
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"mixer: {error}", file=sys.stderr)
+        sys.exit(1)
