@@ -1,31 +1,0 @@
-* switch_core
-.subckt nand2 out top bottom vdd vss
-xpt out top vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xpb out bottom vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xnt out top mid vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnb mid bottom vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-.ends nand2
-
-.subckt inv_driver out in vdd vss
-xp out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xn out in vss vss sg13_lv_nmos w=12u l=0.13u ng=3
-.ends inv_driver
-
-.subckt switch_core rf lo_i_p lo_i_n lo_q_p lo_q_n x_ip x_in x_qp x_qn vdd_lo vss
-xnand_ip nand_ip lo_i_p lo_q_n vdd_lo vss nand2
-xinv_ip g_ip nand_ip vdd_lo vss inv_driver
-xnand_qp nand_qp lo_q_p lo_i_p vdd_lo vss nand2
-xinv_qp g_qp nand_qp vdd_lo vss inv_driver
-xnand_in nand_in lo_i_n lo_q_p vdd_lo vss nand2
-xinv_in g_in nand_in vdd_lo vss inv_driver
-xnand_qn nand_qn lo_q_n lo_i_n vdd_lo vss nand2
-xinv_qn g_qn nand_qn vdd_lo vss inv_driver
-xsw_ip rf g_ip x_ip vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsw_qp rf g_qp x_qp vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsw_in rf g_in x_in vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsw_qn rf g_qn x_qn vss sg13_lv_nmos w=64u l=0.13u ng=8
-cwire_ip g_ip vss 8f
-cwire_qp g_qp vss 8f
-cwire_in g_in vss 8f
-cwire_qn g_qn vss 8f
-.ends switch_core
