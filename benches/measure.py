@@ -158,3 +158,122 @@ def figure(name, value, unit=""):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def read_complex_table(path, columns):
+    """Read an ngspice wrdata file of an AC run, each vector as a real and an imaginary column."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    table = {"scale": data[:, 0]}
+    for column in columns:
+        index = [number for number, name in enumerate(header) if name == column]
+        if len(index) != 2 or index[1] != index[0] + 1:
+            raise MeasureError(f"{path}: no complex column {column}")
+        table[column] = data[:, index[0]] + 1j * data[:, index[1]]
+    return table
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios, Tv and Ti."""
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def loop_margin(frequency, gain):
+    """Highest unity crossover and the worst phase margin of all crossings of a loop gain.
+
+    The loop gain is taken with its feedback sign removed, so it starts near 0 deg."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop gain needs a rising frequency sweep")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasureError("loop gain not finite or zero")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so the feedback is positive")
+    level = np.log(np.abs(gain))
+    if level[0] <= 0.0:
+        raise MeasureError("loop gain is below unity at the start of the sweep")
+    if level[-1] >= 0.0:
+        raise MeasureError("loop gain is above unity at the end of the sweep")
+    index = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    fraction = level[index] / (level[index] - level[index + 1])
+    log_frequency = np.log(frequency)
+    crossings = np.exp(log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index]))
+    margins = 180.0 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(crossings[-1]), float(np.min(margins))
+
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def at_frequency(table, column, frequency):
+    """The value of column in the one row of a sweep that lies at frequency."""
+    index = np.nonzero(np.abs(table["scale"] - frequency) <= 1e-6 * frequency)[0]
+    if index.size != 1:
+        raise MeasureError(f"no single row at {frequency:g} Hz")
+    return float(table[column][index[0]])
+
+
+def input_resistance(time, voltage, current, frequency, start, stop):
+    """Re(V/I) at one tone, with the current flowing into the port."""
+    current_tone = tone(time, current, frequency, start, stop)
+    if abs(current_tone) == 0:
+        raise MeasureError("no current at the tone")
+    return float((tone(time, voltage, frequency, start, stop) / current_tone).real)
+
+
+def input_noise(output, referred, removed):
+    """Input-referred density with some devices' output contributions taken out.
+
+    output and referred are ngspice's onoise and inoise densities in V/rtHz, and removed
+    holds the output densities of the devices to leave out."""
+    if not output > 0 or not referred > 0:
+        raise MeasureError("noise density not positive")
+    rest = output ** 2 - sum(density ** 2 for density in removed)
+    if not rest > 0:
+        raise MeasureError("removed contributions exceed the output noise")
+    return math.sqrt(rest) * referred / output
+
+
+def ssb_noise_terms(feedback, switch, source, density, temp, temp0=T0):
+    """SSB noise factor of the 25 % current-mode mixer by Eq. (10.5) of RFIC Design with
+    Open-Source Tools, Chapter 10: the source, switch, feedback-resistor and op-amp terms.
+
+    feedback, switch and source are RF, Rsw and RS in ohms, density is the op-amp's
+    differential input noise in V/rtHz, temp is the circuit's and temp0 the source's in K."""
+    if not (feedback > 0 and switch >= 0 and source > 0 and density >= 0 and temp > 0 and temp0 > 0):
+        raise MeasureError("noise figure of a non-physical argument")
+    fold = math.pi ** 2 / 4
+    ratio = temp / temp0
+    loop = source + switch
+    source_term = fold
+    switch_term = fold * ratio * switch / source
+    feedback_term = ratio * math.pi ** 2 * loop ** 2 / (source * feedback)
+    noise_gain = 1 + feedback / (4 * loop)
+    converted = 4 * BOLTZMANN * temp0 * source * 2 / math.pi ** 2 * feedback ** 2 / loop ** 2
+    amplifier_term = density ** 2 * noise_gain ** 2 / converted
+    return source_term, switch_term, feedback_term, amplifier_term
+
+
+def noise_figure_db(terms):
+    return 10.0 * math.log10(sum(terms))

@@ -9,7 +9,10 @@ import measure  # noqa: E402
 LO = 2.4e9
 IF = 20e6
 SOURCE = 0.01
-SETTLE = 15e-9
+SETTLE = 55e-9
+SHIFT = 10e-9
+SETTLED_DEG = 0.1
+SETTLED_DB = 0.02
 PERIOD_IF = 1.0 / IF
 GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
 
@@ -27,6 +30,15 @@ def main(folder):
     # conversion gain and I/Q errors
     in_phase = measure.tone(time, run["v(if_i_p)"] - run["v(if_i_n)"], IF, start, stop)
     quadrature = measure.tone(time, run["v(if_q_p)"] - run["v(if_q_n)"], IF, start, stop)
+    # the same figures from a window 10 ns earlier tell whether the record has settled
+    early_in_phase = measure.tone(time, run["v(if_i_p)"] - run["v(if_i_n)"], IF, start - SHIFT, stop - SHIFT)
+    early_quadrature = measure.tone(time, run["v(if_q_p)"] - run["v(if_q_n)"], IF, start - SHIFT, stop - SHIFT)
+    drift_deg = abs(measure.phase_error_deg(in_phase, quadrature) - measure.phase_error_deg(early_in_phase, early_quadrature))
+    drift_db = abs(measure.gain_error_db(in_phase, quadrature) - measure.gain_error_db(early_in_phase, early_quadrature))
+    measure.figure("settling_deg", drift_deg)
+    if drift_deg > SETTLED_DEG or drift_db > SETTLED_DB:
+        raise measure.MeasureError(f"not settled: I/Q errors move by {drift_deg:.3f} deg and {drift_db:.3f} dB in 10 ns")
+
     measure.figure("gain_db", measure.gain_db(in_phase, SOURCE))
     measure.figure("gain_db", measure.gain_db(quadrature, SOURCE))
     measure.figure("phase_error_deg", measure.phase_error_deg(in_phase, quadrature))

@@ -1,4 +1,4 @@
-* Gurquad mixer bench: tone at LO + 20 MHz, 15 ns settling, one IF period
+* Gurquad mixer bench: tone at LO + 20 MHz, 55 ns settling, one IF period
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 
@@ -52,8 +52,7 @@ set wr_singlescale
 set wr_vecnames
 dc vrep_g 0 1.4 5m
 wrdata replica.dat i(vrep_d)
-tran 1p 65n 0 2p
+tran 1p 105n 0 2p
 wrdata mixer.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) i(vddlo) v(xdut.xfront.xcore.g_ip) v(xdut.xfront.xcore.g_qp) v(xdut.xfront.xcore.g_in) v(xdut.xfront.xcore.g_qn)
-echo "vrf_v = 0.01"
 .endc
 .end

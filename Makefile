@@ -1,0 +1,29 @@
+# Gurquad
+
+CONFIG := signoff/gurquad.toml
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: mixer sim test unit signoff pending clean
+
+mixer:
+	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
+
+# any bench at one corner: make sim BENCH=loop CORNER=ss_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# OPEN (exit 0) leaves only what signoff/pending lists; FAIL and ERROR stop here
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
