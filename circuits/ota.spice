@@ -1,43 +1,62 @@
 * Gurquad OTA: two-stage Miller, pMOS pair, CMFB on output pull-downs
 .subckt ota in_p in_n out_p out_n vcm ib vdd vss
+xamp in_p in_n out_p out_n pull ib vdd vss ota_amplifier
+xcmfb out_p out_n vcm pull ib vdd vss ota_cmfb
+.ends ota
 
-* bias diode, 50 uA from ib
-xmb ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-* tail, 2 mA
-xm5 tail ib vdd vdd sg13_lv_pmos w=400u l=0.5u ng=40
+* amplifier and pull-downs, apart so a bench can break the CMFB at pull
+.subckt ota_amplifier in_p in_n out_p out_n pull ib vdd vss
 
-* input pair, 1 mA a device, L for flicker
-xm1 d1 in_p tail tail sg13_lv_pmos w=3760u l=1u ng=94
-xm2 d2 in_n tail tail sg13_lv_pmos w=3760u l=1u ng=94
+* pMOS mirrors, 20 um fingers throughout so the ratios hold
+* wide for a low saturation voltage: the tail keeps 40 mV at ss_cold with the pair at 0.3 V
+xmb ib ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
+xm5 tail ib vdd vdd sg13_lv_pmos w=2940u l=0.5u ng=147
 
-* loads, diode for the common mode through ra
-xm3 d1 lg vss vss sg13_lv_nmos w=100u l=2u ng=10
-xm4 d2 lg vss vss sg13_lv_nmos w=100u l=2u ng=10
+* input pair, 1 mA a device at gm/ID 18, long against flicker noise
+xm1 d1 in_p tail tail sg13_lv_pmos w=4800u l=1u ng=120
+xm2 d2 in_n tail tail sg13_lv_pmos w=4800u l=1u ng=120
+
+* loads, diode-connected for the common mode through ra
+* wide so that d1 sits near 0.42 V and m6 keeps its headroom at 0.3 V
+xm3 d1 lg vss vss sg13_lv_nmos w=250u l=2u ng=25
+xm4 d2 lg vss vss sg13_lv_nmos w=250u l=2u ng=25
 xra1 d1 lg vss rppd w=2u l=11.5u
 xra2 d2 lg vss rppd w=2u l=11.5u
 
-* second stage, 0.8 mA in m6
-xm6a out_p d1 vss vss sg13_lv_nmos w=80u l=2u ng=8
-xm6b out_n d2 vss vss sg13_lv_nmos w=80u l=2u ng=8
-xm7a out_p ib vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
-xm7b out_n ib vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
+* second stage, 1 mA a side from m7; m6 mirrors the loads at 0.73 mA and m8 takes the rest
+* m6 is short to keep d1 light, so its share moves with the nMOS corners
+xm6a out_p d1 vss vss sg13_lv_nmos w=84u l=0.5u ng=8
+xm6b out_n d2 vss vss sg13_lv_nmos w=84u l=0.5u ng=8
+xm7a out_p ib vdd vdd sg13_lv_pmos w=1360u l=0.5u ng=68
+xm7b out_n ib vdd vdd sg13_lv_pmos w=1360u l=0.5u ng=68
 
-* Miller compensation
-xrza d1 za vss rppd w=2u l=1.15u
-xcca za out_p cap_cmim w=50u l=50u
-xrzb d2 zb vss rppd w=2u l=1.15u
-xccb zb out_n cap_cmim w=50u l=50u
+* Miller compensation, rz 1.05 kohm, cm 9.8 pF
+xrza d1 za vss rppd w=2u l=8u
+xcca za out_p cap_cmim w=130u l=50u
+xrzb d2 zb vss rppd w=2u l=8u
+xccb zb out_n cap_cmim w=130u l=50u
 
-* output pull-downs, CMFB
-xm8a out_p c2 vss vss sg13_lv_nmos w=20u l=0.5u ng=2
-xm8b out_n c2 vss vss sg13_lv_nmos w=20u l=0.5u ng=2
+* output pull-downs, sink all of m7 at every corner with pull high
+xm8a out_p pull vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+xm8b out_n pull vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+.ends ota_amplifier
 
-* CMFB sense and amplifier
+* CMFB: sense resistors and an amplifier driving the pull-down gates
+.subckt ota_cmfb out_p out_n vcm pull ib vdd vss
+
+* sense, 10 kohm a side
 xrs1 out_p cms vss rppd w=1u l=38u
 xrs2 out_n cms vss rppd w=1u l=38u
-xm9 ctail ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+
+* amplifier, 0.1 mA
+xm9 ctail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=8
 xm10 c1 cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4
-xm11 c2 vcm ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4
+xm11 pull vcm ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4
 xm12 c1 c1 vss vss sg13_lv_nmos w=10u l=0.5u ng=1
-xm13 c2 c1 vss vss sg13_lv_nmos w=10u l=0.5u ng=1
-.ends ota
+xm13 pull c1 vss vss sg13_lv_nmos w=10u l=0.5u ng=1
+
+* Miller capacitors around the pull-downs: they split the pull and output common-mode poles
+* and cancel for the differential signal
+xcmp pull out_p cap_cmim w=25u l=25u
+xcmn pull out_n cap_cmim w=25u l=25u
+.ends ota_cmfb

@@ -1,0 +1,87 @@
+* Gurquad OTA common-mode loops: CMFB broken at the pull-down gates, and both loops at the outputs
+.include circuits/tia.spice
+.include circuits/gurquad.spice
+
+* more Newton steps for the operating point at ss_cold
+.options itl1=500
+
+* I TIA opened at the pull-down gates (pull_y the CMFB output, pull_x the gates)
+* and between the OTA outputs (y) and the CMFB sense, network and loads (x)
+.subckt opened_tia in_p in_n x_p x_n vcm ib vdd vss drive_pv drive_pi drive_vp drive_vn drive_ip drive_in
+xamp in_p in_n y_p y_n pull_x ib vdd vss ota_amplifier
+xcmfb x_p x_n vcm pull_y ib vdd vss ota_cmfb
+epull pull_x pull_y drive_pv 0 1
+gpull 0 pull_x drive_pi 0 1
+einj_p x_p y_p drive_vp 0 1
+einj_n x_n y_n drive_vn 0 1
+ginj_p 0 x_p drive_ip 0 1
+ginj_n 0 x_n drive_in 0 1
+xnet in_p in_n x_p x_n vss tia_network
+.ends opened_tia
+
+vdd vdd 0 {vdd}
+vddlo vdd_lo 0 {vddlo}
+
+* bias reference, common mode and enable
+iref vdd ibias 50u
+rref vdd ibias 1meg
+cref vdd ibias 1p
+vcm vcm_src 0 0.3
+rcm vcm_src vcm 10k
+ren vdd en 1k
+
+* switches open: every LO input low behind 100 ohm, RF source 50 ohm
+rrf rf 0 50
+rlo_i_p lo_i_p 0 100
+rlo_i_n lo_i_n 0 100
+rlo_q_p lo_q_p 0 100
+rlo_q_n lo_q_n 0 100
+
+* injection drives, one unit each, set by alter for each run
+vdrive_pv drive_pv 0 dc 0 ac 0
+vdrive_pi drive_pi 0 dc 0 ac 0
+vdrive_vp drive_vp 0 dc 0 ac 0
+vdrive_vn drive_vn 0 dc 0 ac 0
+vdrive_ip drive_ip 0 dc 0 ac 0
+vdrive_in drive_in 0 dc 0 ac 0
+
+xfront rf lo_i_p lo_i_n lo_q_p lo_q_n x_ip x_in x_qp x_qn vdd_lo 0 gurquad_front
+xi x_ip x_in if_i_p if_i_n vcm ib_i vdd 0 drive_pv drive_pi drive_vp drive_vn drive_ip drive_in opened_tia
+xq x_qp x_qn if_q_p if_q_n vcm ib_q vdd 0 tia
+xbias ibias en ib_i ib_q vdd 0 bias
+
+* channel filter load
+cif_i_p if_i_p 0 1p
+cif_i_n if_i_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
+rif_i if_i_p if_i_n 20k
+rif_q if_q_p if_q_n 20k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* CMFB: voltage, then current at the pull-down gates
+alter vdrive_pv acmag=1
+ac dec 40 10 10g
+wrdata cmfb_pv.dat drive_pi xi.pull_x xi.pull_y i(e.xi.epull)
+alter vdrive_pv acmag=0
+alter vdrive_pi acmag=1
+ac dec 40 10 10g
+wrdata cmfb_pi.dat drive_pi xi.pull_x xi.pull_y i(e.xi.epull)
+alter vdrive_pi acmag=0
+
+* both loops: common-mode voltage, then current at the OTA outputs
+alter vdrive_vp acmag=0.5
+alter vdrive_vn acmag=0.5
+ac dec 40 10 10g
+wrdata cmfb_cv.dat drive_ip drive_in if_i_p if_i_n xi.y_p xi.y_n i(e.xi.einj_p) i(e.xi.einj_n)
+alter vdrive_vp acmag=0
+alter vdrive_vn acmag=0
+alter vdrive_ip acmag=0.5
+alter vdrive_in acmag=0.5
+ac dec 40 10 10g
+wrdata cmfb_ci.dat drive_ip drive_in if_i_p if_i_n xi.y_p xi.y_n i(e.xi.einj_p) i(e.xi.einj_n)
+.endc
+.end
