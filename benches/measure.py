@@ -191,8 +191,14 @@ def read_complex_table(path, columns):
     return table
 
 
-def middlebrook(voltage_ratio, current_ratio):
-    """Loop gain from Middlebrook's voltage and current injection ratios, Tv and Ti."""
+def double_injection(x_voltage, y_voltage, injected, into_y):
+    """Loop gain by Middlebrook's double injection at one break.
+
+    The voltage run gives x_voltage on the side that drives the loop's input and y_voltage on
+    the side that returns it; the current run injects the current injected at x, of which
+    into_y flows into the y side."""
+    voltage_ratio = -y_voltage / x_voltage
+    current_ratio = into_y / (injected - into_y)
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
@@ -277,3 +283,10 @@ def ssb_noise_terms(feedback, switch, source, density, temp, temp0=T0):
 
 def noise_figure_db(terms):
     return 10.0 * math.log10(sum(terms))
+
+
+def value_at(time, value, at):
+    """Value at one instant, interpolated; the instant must lie inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, value))
