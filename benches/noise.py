@@ -1,0 +1,62 @@
+"""Noise bench figures: SSB noise figure estimate by Eq. (10.5) with the simulated Rin."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+TONE = 2.4e9 + 20e6
+SETTLE = 15e-9
+PERIOD_IF = 1.0 / 20e6
+SPOT = 1e6
+SOURCE_RESISTANCE = 50.0
+KELVIN = 273.15
+FEEDBACK = ["onoise_n.xnet.xrf_p.nr1", "onoise_n.xnet.xrf_n.nr1"]
+RFX = "v(xdut.xfront.rfx)"
+
+
+def check_operating_point(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        if "transient op" in handle.read().lower():
+            raise measure.MeasureError("operating point failed and fell back to a transient one")
+
+
+def main(folder, settle=SETTLE):
+    temp = measure.corner_value("SIGNOFF_TEMP") + KELVIN
+    check_operating_point(folder)
+
+    # OTA input noise at the spot frequency, RF taken out
+    noise = measure.read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum", "inoise_spectrum"] + FEEDBACK)
+    output = measure.at_frequency(noise, "onoise_spectrum", SPOT)
+    referred = measure.at_frequency(noise, "inoise_spectrum", SPOT)
+    removed = [measure.at_frequency(noise, name, SPOT) for name in FEEDBACK]
+    density = measure.input_noise(output, referred, removed)
+
+    # RF at the corner, from the admittance of one resistor
+    probe = measure.read_table(os.path.join(folder, "rf.dat"), ["rf_real", "rf_imag"])
+    admittance = complex(measure.at_frequency(probe, "rf_real", SPOT), measure.at_frequency(probe, "rf_imag", SPOT))
+    if admittance == 0:
+        raise measure.MeasureError("RF probe carries no current")
+    feedback = (1.0 / admittance).real
+
+    # Rin at the tone; i(vrf) flows out of the mixer's RF pin
+    run = measure.read_table(os.path.join(folder, "rin.dat"), [RFX, "i(vrf)"])
+    rin = measure.input_resistance(run["scale"], run[RFX], -run["i(vrf)"], TONE, settle, settle + PERIOD_IF)
+
+    terms = measure.ssb_noise_terms(feedback, rin, SOURCE_RESISTANCE, density, temp)
+    measure.figure("nf_ssb_db", measure.noise_figure_db(terms))
+    measure.figure("en_nv", density * 1e9)
+    measure.figure("rin_ohm", rin)
+    measure.figure("rf_ohm", feedback)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

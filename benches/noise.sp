@@ -1,0 +1,89 @@
+* Gurquad noise bench: OTA input noise at 1 MHz, Rin at the RF tone, RF at the corner
+.include circuits/tia.spice
+.include circuits/gurquad.spice
+
+.param flo=2.4g tlo={1/flo} tedge=30p frf={flo+20meg} vrf=10m
+
+* supplies, bias reference and common mode
+vdd vdd 0 {vdd}
+vddlo vdd_lo 0 {vddlo}
+iref vdd ibias 50u
+rref vdd ibias 1meg
+cref vdd ibias 1p
+rcm vcm_src vcm 10k
+vcm vcm_src 0 0.3
+ren vdd en 1k
+
+* RF source, 50 ohm
+vrf rf_src 0 sin(0 {vrf} {frf})
+rrf rf_src rf 50
+
+* quadrature LO, I leads Q by a quarter period
+vlo_i_p lo_i_p_src 0 pulse(0 {vddlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo_i_n lo_i_n_src 0 pulse({vddlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo_q_p lo_q_p_src 0 pulse(0 {vddlo} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo_q_n lo_q_n_src 0 pulse({vddlo} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlo_i_p lo_i_p_src lo_i_p 100
+rlo_i_n lo_i_n_src lo_i_n 100
+rlo_q_p lo_q_p_src lo_q_p 100
+rlo_q_n lo_q_n_src lo_q_n 100
+
+xdut rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo 0 gurquad
+
+* channel filter load
+cif_i_p if_i_p 0 1p
+cif_i_n if_i_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
+rif_i if_i_p if_i_n 20k
+rif_q if_q_p if_q_n 20k
+
+* One TIA for .noise, built as tia is (ota plus tia_network) so that the 0 V probe vnoise
+* can sit in series with the OTA's in_p gate. Output noise referred to vnoise is the OTA's
+* differential input voltage noise. The bench resistors are noiseless, so the output sum
+* holds the OTA, its bias block and the network, and the post-script takes RF out of it.
+iref_n vdd ibias_n 50u
+rref_n vdd ibias_n 1meg noisy=0
+cref_n vdd ibias_n 1p
+rcm_n vcm_src vcm_n 10k noisy=0
+ren_n vdd en_n 1k noisy=0
+* spare sink to vdd
+xbias_n ibias_n en_n ib_n vdd vdd 0 bias
+
+vnoise gate_p in_p dc 0 ac 1
+xota gate_p in_n out_p out_n vcm_n ib_n vdd 0 ota
+xnet in_p in_n out_p out_n 0 tia_network
+
+* The time-averaged source is 4(RS + Rin) a side, 624 ohm between the inputs at Rin = 28 ohm.
+* It is fixed because en moves by less than 0.2 % between Rin = 20 and 80 ohm.
+rsrc in_p in_n 624 noisy=0
+cout_p out_p 0 1p
+cout_n out_n 0 1p
+rout out_p out_n 20k noisy=0
+
+* The whole deck's operating point fails at ss_cold without a start near the common mode.
+.nodeset v(in_p)=0.3 v(in_n)=0.3 v(out_p)=0.3 v(out_n)=0.3 v(gate_p)=0.3
+
+* one RF resistor, both ends at the common mode, for its value at the corner
+vrf_probe rf_a rf_b dc 0 ac 1
+vrf_cm rf_b 0 0.3
+xrf_probe rf_a rf_b 0 rppd w=4u l=7.1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+ac dec 10 100k 10meg
+let rf_real = real(-i(vrf_probe))
+let rf_imag = imag(-i(vrf_probe))
+wrdata rf.dat rf_real rf_imag
+
+noise v(out_p,out_n) vnoise dec 10 100k 10meg 1
+setplot noise1
+wrdata noise.dat onoise_spectrum inoise_spectrum onoise_n.xnet.xrf_p.nr1 onoise_n.xnet.xrf_n.nr1
+
+save v(xdut.xfront.rfx) i(vrf)
+tran 1p 65n 0 2p
+wrdata rin.dat v(xdut.xfront.rfx) i(vrf)
+.endc
+.end
