@@ -23,23 +23,29 @@ xsw_qp rf g_qp x_qp vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsw_in rf g_in x_in vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsw_qn rf g_qn x_qn vss sg13_lv_nmos w=64u l=0.13u ng=8
 
-* estimated wire load, gate routes
-cwire_ip g_ip vss 8f
-cwire_qp g_qp vss 8f
-cwire_in g_in vss 8f
-cwire_qn g_qn vss 8f
+* estimated wire load, 20 um Metal2 gate route with the switch's own gate wiring
+cwire_ip g_ip vss 10f
+cwire_qp g_qp vss 10f
+cwire_in g_in vss 10f
+cwire_qn g_qn vss 10f
 .ends switch_core
 
-* NAND2, input top starts the pulse
+* NAND2, input top starts the pulse and input bottom ends it
+* The nMOS are strong against xpb on purpose. The output falls faster than it
+* rises, which widens the pulse, and the skew grows at ss_hot, where it makes up
+* for the switch's late turn-on (window 25.8 % at ss_hot, 26.8 % at tt).
 .subckt nand2 out top bottom vdd vss
-xpt out top vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xpb out bottom vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xnt out top mid vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnb mid bottom vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* drives no edge, only holds the output high while top is low
+xpt out top vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* ends the pulse, so it sets the switch-gate fall
+xpb out bottom vdd vdd sg13_lv_pmos w=22u l=0.13u ng=6
+xnt out top mid vss sg13_lv_nmos w=14u l=0.13u ng=4
+* wider than xnt, since its drain stays off the output
+xnb mid bottom vss vss sg13_lv_nmos w=28u l=0.13u ng=8
 .ends nand2
 
-* switch gate driver
+* switch gate driver, 42 ps edges at ss_hot into a switch and its wiring
 .subckt inv_driver out in vdd vss
-xp out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xn out in vss vss sg13_lv_nmos w=12u l=0.13u ng=3
+xp out in vdd vdd sg13_lv_pmos w=36u l=0.13u ng=8
+xn out in vss vss sg13_lv_nmos w=14u l=0.13u ng=4
 .ends inv_driver
