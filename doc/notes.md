@@ -9,3 +9,35 @@ The first mixer deck gave Q+ and Q- a delay of minus a quarter LO period, and ng
 ## Mixer bench: record too short to settle
 
 With 15 ns of settling before the 50 ns DFT window, the nominal mixer (no mismatch) read 1.03 deg of phase error and 0.25 dB of gain error at tt. A 265 ns run showed the error falling to 0.45 deg at 35 ns, 0.035 deg at 45 ns and 0.006 deg at 55 ns: the tone's abrupt start excites the TIAs' slower modes, and I and Q sit at different points of that transient. The bench now settles for 55 ns, and its post-script compares the I/Q errors with those of a window 10 ns earlier. A record that moves by more than 0.1 deg or 0.02 dB fails as unsettled rather than giving a figure. One mixer run takes about 60 s of CPU at tt on one thread.
+
+## OTA: loop margin near 20 deg
+
+The first-cut OTA had RZ of 184 ohm, below 1/gm6 (232 ohm), and a Miller capacitor of only 3.8 pF. The roughly 55 pF on each TIA input puts a pole of the feedback factor near 6 MHz, so two poles sat below the crossover and the margin was about 20 deg at tt. Its closed loop also peaked, so the first mixer read 10.3 dB at 20 MHz against 8.6 dB at 1 MHz. RZ is now 1.05 kohm with Cm of 9.8 pF, M6 is 0.5 um long to lighten the first-stage outputs, and the loads are wider to raise gm6. The open-switch margin is 68 deg at tt.
+
+## OTA: CMFB margin 49 deg
+
+The output common-mode pole (about 1.3 MHz) and the pole at the pull-down gates (about 17 MHz) made a two-pole loop that crossed at 96 MHz with 49 deg. A capacitor from the pull-down gates to ground made it worse. Two 0.94 pF Miller capacitors from the pull-down gates to each output split the poles, and they cancel for the differential signal. The CMFB loop now has 73 deg at tt.
+
+## OTA: tail in triode at ss_cold
+
+With the pair's gates at 0.3 V, the tail had 0.148 V across it at ss_cold against a saturation voltage of 0.199 V. The pMOS mirrors are now about seven times wider (saturation voltage 0.11 V), which leaves 48 mV of margin, or 29 mV with vcm 20 mV high.
+
+## OTA: second stage near the triode edge at ss_hot
+
+The first-stage outputs sat at 0.59 V at ss_hot and left M6 14 mV from the triode edge. Loads of 250/2 um bring them to 0.41 V and give M6 at least 93 mV, with no change in noise.
+
+## OTA: output common mode 6 to 9 mV high
+
+The CMFB amplifier's gain of about 16 left the outputs 6 mV above 0.3 V at tt and 9 mV at ss_cold. Doubling the pull-down width brought this to 1.3 and 4.5 mV.
+
+## Loop, enable and noise benches: operating point fell back to a transient one
+
+At ss_cold (loop, enable, noise) and ff_cold (enable) ngspice gave up on the operating point and silently started from a transient one. The loop and cmfb decks now allow 500 iterations, the enable deck 5,000, and the noise deck sets nodesets at 0.3 V on its separate TIA. The noise post-script stops with an error when the log shows a transient operating point.
+
+## Phase drivers: the course sizes lose the pulse at ss_hot
+
+The course drivers (NAND 8/8 um, inverter 12/24 um) gave a 22.7 % window, 60 ps edges and 5.1 dB of gain at ss_hot, because the drive falls by about 30 % at 1.08 V and 85 C while turn-on rises to 71 % of the swing. A larger inverter alone made it worse (18 %, 70 ps falls), because the NAND then gave the inverter a slow input. Changing only the NAND's ratio overshot to a 34 % window at tt. The NAND now has strong nMOS against the pMOS that ends the pulse, a small top pMOS that never drives an edge, and a 36/14 um inverter. This gives 26.8 % at tt and 25.8 % at ss_hot with 42 ps edges, for 3.7 mW of phase drivers at tt (3.0 mW planned).
+
+## Noise bench: .save silenced .noise
+
+With a `.save` line in the deck, ngspice kept no noise data. The save now sits in the control block just before the transient.
