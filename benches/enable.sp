@@ -5,7 +5,7 @@
 * the parked operating point floats on leakage and needs many Newton steps
 .options itl1=5000
 
-.param step=1n edge=1n
+.param edge=1n
 
 vdd vdd 0 {vdd}
 vddlo vdd_lo 0 {vddlo}
@@ -15,8 +15,8 @@ cref vdd ibias 1p
 vcm vcm_src 0 0.3
 rcm vcm_src vcm 10k
 
-* en low, then high, behind 1 kohm
-ven en_src 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+* en rises from t = 0, while the parked outputs are still at vdd; behind 1 kohm
+ven en_src 0 pwl(0 0 {edge} {vdd})
 ren en_src en 1k
 
 * LO held low behind 100 ohm, RF source 50 ohm

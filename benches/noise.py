@@ -12,7 +12,7 @@ PERIOD_IF = 1.0 / 20e6
 SPOT = 1e6
 SOURCE_RESISTANCE = 50.0
 KELVIN = 273.15
-FEEDBACK = ["onoise_n.xnet.xrf_p.nr1", "onoise_n.xnet.xrf_n.nr1"]
+FEEDBACK = ["onoise_n.xnet.xrf_p.xr.nr1", "onoise_n.xnet.xrf_n.xr.nr1"]
 RFX = "v(xdut.xfront.rfx)"
 
 

@@ -67,7 +67,7 @@ rout out_p out_n 20k noisy=0
 * one RF resistor, both ends at the common mode, for its value at the corner
 vrf_probe rf_a rf_b dc 0 ac 1
 vrf_cm rf_b 0 0.3
-xrf_probe rf_a rf_b 0 rppd w=4u l=7.1u
+xrf_probe rf_a rf_b 0 tia_rf
 
 .control
 set wr_singlescale
@@ -80,7 +80,7 @@ wrdata rf.dat rf_real rf_imag
 
 noise v(out_p,out_n) vnoise dec 10 100k 10meg 1
 setplot noise1
-wrdata noise.dat onoise_spectrum inoise_spectrum onoise_n.xnet.xrf_p.nr1 onoise_n.xnet.xrf_n.nr1
+wrdata noise.dat onoise_spectrum inoise_spectrum onoise_n.xnet.xrf_p.xr.nr1 onoise_n.xnet.xrf_n.xr.nr1
 
 save v(xdut.xfront.rfx) i(vrf)
 tran 1p 65n 0 2p
