@@ -44,4 +44,4 @@ With a `.save` line in the deck, ngspice kept no noise data. The save now sits i
 
 ## Gain at the crossings of passives against transistors
 
-The mixer bench was run once by hand at the two gain crossings, with RF at 470 ohm and no mismatch. Transistors at ss_hot with bcs passives read 6.12 dB, and transistors at ff_cold with wcs passives read 10.14 dB. The passive corner alone moves the gain by 0.9 to 1.1 dB, less than the 1.7 dB of RF alone, because Cin, CC and CF move with it. The spread of 4.02 dB is wider than the 4 dB window, so no single RF fits both crossings. A static RF trim is needed, and the case stays open until it is built.
+The mixer bench was run once by hand at the two gain crossings, with RF at 470 ohm and no mismatch. Transistors at ss_hot with bcs passives read 6.12 dB, and transistors at ff_cold with wcs passives read 10.14 dB. The passive corner alone moves the gain by 0.9 to 1.1 dB, less than the 1.7 dB that the change in RF would give on its own. We have not yet separated how much of the difference comes from the capacitors and how much from the loop. The spread of 4.02 dB is wider than the 4 dB window, so no single RF fits both crossings. A static RF trim is needed, and the case stays open until it is built.
