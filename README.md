@@ -1,0 +1,97 @@
+# Gurquad
+
+Gurquad is the 2.4 GHz I/Q downconversion mixer of a low-IF receiver, on IHP SG13G2 at 1.2 V.
+A single-ended RF input is coupled through a MIM capacitor onto four nMOS switches. Four 25 % LO
+phases, made from quadrature square waves by one NAND and one inverter each, close one switch at
+a time, so the whole RF current is steered into one of four TIA inputs in turn. Two fully
+differential TIAs, each a two-stage Miller OTA with RF and CF feedback, turn the I and Q currents
+into IF voltages around 0.3 V. The design follows the course mixer of RFIC Design with
+Open-Source Tools, Chapter 10 (Mixers), Section 10.8, with a larger RF, faster phase drivers and
+an OTA of about 1 mA a side.
+
+```
+                  vdd_lo                                vdd
+                    |                                    |
+ lo_i_p,lo_i_n --+--------------------+ x_ip,x_in +---------------+
+ lo_q_p,lo_q_n --|  switch_core       |-----------| tia (I)       |--> if_i_p, if_i_n
+                 |  4 NAND2 + 4 INV   | x_qp,x_qn | tia (Q)       |--> if_q_p, if_q_n
+ rf --[CC]-- rfx |  4 switches 64/0.13|-----------| ota+RF+CF+Cin |
+                 +--------------------+           +---------------+
+ ibias, en --> bias --> ib_i, ib_q (one 50 uA sink per OTA)     vcm --> both CMFBs
+```
+
+This is a first cut. Every block is transistors and the whole mixer meets its transistor rows at
+all four corners on the schematic. The switch core is not drawn yet, and the model, the control
+logic and its flow are not built (see `signoff/pending`).
+
+## Results
+
+All figures come from one `signoff run signoff/gurquad.toml` on the schematic (no layout
+extracted; gate routes and TIA input nodes carry estimated wire loads). Gain and I/Q phase are
+the worst over five fixed-seed mismatch samples at each corner. The noise figure is an estimate
+from .noise and Eq. (10.5), not a periodic noise analysis.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Conversion gain at LO + 20 MHz (dB) | 6.0 to 10.0 | 8.56 to 8.73 | 6.86 to 7.09 | 6.85 to 7.09 | 9.02 to 9.14 |
+| I/Q phase error (deg) | 2.0 max (1.0 stretch) | 0.48 | 0.83 | 0.80 | 0.39 |
+| I/Q gain error (dB, stretch) | 0.1 max | 0.15 | 0.18 | 0.21 | 0.12 |
+| Supply power (mW) | 15 max at tt | 13.62 | | | |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.35 | 12.32 | 10.53 | 8.84 |
+| OTA loop phase margin, worst case (deg) | 55 min | 68.4 | 70.1 | 71.4 | 66.4 |
+| CMFB phase margin, worst loop (deg) | 55 min | 73.4 | 75.4 | 85.2 | 71.8 |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 1.3 | 1.3 | 4.5 | 1.9 |
+| Enable with supply up, error 2 us after en (mV) | 20 max | 1.3 | 1.3 | 4.5 | 1.9 |
+| IIP3, model (dBm) | +4 min | not built | | | |
+
+The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
+-40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The I/Q gain error is a stretch
+row and is missed at every corner. Power at typical splits into 9.9 mW for the two OTAs and the
+bias and 3.7 mW for the phase drivers.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf | in | RF input, AC coupled through CC (20 pF) |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | in | 50 % quadrature LO, rail to rail on vdd_lo, I leading Q |
+| if_i_p, if_i_n, if_q_p, if_q_n | out | IF outputs, common mode 0.3 V |
+| vcm | in | 0.3 V common-mode reference for both CMFBs |
+| ibias | in | 50 uA reference current into the pin |
+| en | in | enable, high to bias both OTAs |
+| vdd | supply | 1.2 V, TIAs and bias |
+| vdd_lo | supply | 1.2 V, phase drivers |
+| vss | supply | ground |
+
+With all four LO inputs low no switch is on. For a tone above the LO, Q leads I by 90 deg at
+the IF.
+
+## Using it
+
+Two tools are required besides ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`:
+Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure
+is on the pending list, which `.ci/run` prints.
+
+```
+make          # mixer bench at tt, prints gain, I/Q errors, power and gate windows
+make test     # measurement tests, then signoff run signoff/gurquad.toml
+```
+
+`make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner.
+
+## Cost
+
+One mixer run (55 ns of settling and one 50 ns IF period) takes about 59 s of CPU on one thread
+at tt. The whole `signoff run` holds 21 mixer runs, 4 noise runs and 16 shorter runs; it took
+3 min 54 s on 8 cores (26.5 min of CPU). The measurement tests take a few seconds.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file: switch_core, ota, bias (leaf cells), tia and gurquad (levels above) |
+| benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
+| signoff/ | the configuration, the locked copy of the limits, and the pending list |
+| tests/ | tests of the measurement code |
+| doc/ | the design review table and the design notes |
