@@ -45,3 +45,11 @@ With a `.save` line in the deck, ngspice kept no noise data. The save now sits i
 ## Gain at the crossings of passives against transistors
 
 The mixer bench was run once by hand at the two gain crossings, with RF at 470 ohm and no mismatch. Transistors at ss_hot with bcs passives read 6.12 dB, and transistors at ff_cold with wcs passives read 10.14 dB. The passive corner alone moves the gain by 0.9 to 1.1 dB, less than the 1.7 dB that the change in RF would give on its own. We have not yet separated how much of the difference comes from the capacitors and how much from the loop. The spread of 4.02 dB is wider than the 4 dB window, so no single RF fits both crossings. A static RF trim is needed, and the case stays open until it is built.
+
+## Phase drivers: ss_cold has the narrowest window
+
+The drivers were sized at ss_hot, but ss_cold has the narrowest gate window (24.5 % against 25.8 % at ss_hot), because the switch's turn-on voltage rises to 0.83 V at -40 C. The gain there is still 7.0 dB. A 25 % window at ss_cold would need about 27.2 % at tt, where two switches already overlap above turn-on for 7.6 ps at each edge.
+
+## Phase drivers: heavier LO inputs
+
+The stronger NANDs load each LO line with about 90 fF (44 fF with the course sizes). Behind the bench's 100 ohm sources the edges at the NAND inputs slow from 26 ps to 35 ps (rise) and 31 ps (fall). The gate window hardly depends on the LO edge (0.25 % at ss_hot for 20 to 40 ps), but the LO buffer that replaces the bench source must drive this load, about 1.2 mW for the four lines at 1.2 V, which is not in the mixer's power figure.
