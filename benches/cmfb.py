@@ -23,15 +23,8 @@ def main(folder):
     gain = loop.loop_gain(voltage_run, current_run, OUTPUTS, loop.COMMON_MODE)
     results.append(measure.loop_margin(voltage_run["scale"], gain))
 
-    for crossover, margin in results:
-        measure.figure("pm_deg", margin)
-    for crossover, margin in results:
-        measure.figure("crossover_mhz", crossover / 1e6)
+    loop.print_margins(results)
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"cmfb: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "cmfb")

@@ -26,8 +26,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"enable: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "enable")

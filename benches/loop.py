@@ -45,6 +45,14 @@ def read_runs(folder, prefix, mode, names):
     return voltage_run, current_run
 
 
+def print_margins(results):
+    """Every phase margin, then every crossover, in case order."""
+    for crossover, margin in results:
+        measure.figure("pm_deg", margin)
+    for crossover, margin in results:
+        measure.figure("crossover_mhz", crossover / 1e6)
+
+
 def main(folder):
     names = ["drive_ip", "drive_in"]
     for _, instance, _ in CASES:
@@ -58,15 +66,8 @@ def main(folder):
         gain = loop_gain(voltage_run, current_run, columns(instance), weights)
         results.append(measure.loop_margin(voltage_run["scale"], gain))
 
-    for crossover, margin in results:
-        measure.figure("pm_deg", margin)
-    for crossover, margin in results:
-        measure.figure("crossover_mhz", crossover / 1e6)
+    print_margins(results)
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "loop")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -10,8 +11,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into named arrays."""
+def read_rows(path):
+    """Header and rows of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
@@ -32,6 +33,12 @@ def read_table(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value not finite")
+    return header, data
+
+
+def read_table(path, columns):
+    """Named columns of a wrdata file, with the sweep or time as scale."""
+    header, data = read_rows(path)
     table = {}
     for column in columns:
         if column not in header:
@@ -162,26 +169,7 @@ def figure(name, value, unit=""):
 
 def read_complex_table(path, columns):
     """Read an ngspice wrdata file of an AC run, each vector as a real and an imaginary column."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value not finite")
+    header, data = read_rows(path)
     table = {"scale": data[:, 0]}
     for column in columns:
         index = [number for number, name in enumerate(header) if name == column]
@@ -290,3 +278,12 @@ def value_at(time, value, at):
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{at:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
     return float(np.interp(at, time, value))
+
+
+def run_post(main, bench):
+    """Run a post-script's main on $SIGNOFF_DIR; a measurement error exits non-zero."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

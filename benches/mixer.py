@@ -66,8 +66,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"mixer: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "mixer")

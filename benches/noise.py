@@ -55,8 +55,4 @@ def main(folder, settle=SETTLE):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "noise")
