@@ -4,7 +4,7 @@ CONFIG := signoff/gurquad.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: mixer sim test unit signoff pending clean
+.PHONY: mixer sim test unit signoff pending plots clean
 
 mixer:
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -27,3 +27,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# datasheet curves, from fresh mixer and loop runs at tt (needs matplotlib)
+plots:
+	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
+	$(PYTHON) doc/plots.py build/plots/spec doc

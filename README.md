@@ -46,7 +46,7 @@ from .noise and Eq. (10.5), not a periodic noise analysis.
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The I/Q gain error is a stretch
-row and is missed at every corner. Power at typical splits into 9.9 mW for the two OTAs and the
+row and is missed at every corner. Curves and block figures are in doc/datasheet.md. Power at typical splits into 9.9 mW for the two OTAs and the
 bias and 3.7 mW for the phase drivers.
 
 ## Ports
@@ -78,7 +78,8 @@ make          # mixer bench at tt, prints gain, I/Q errors, power and gate windo
 make test     # measurement tests, then signoff run signoff/gurquad.toml
 ```
 
-`make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner.
+`make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
+redraws the datasheet's curves (it needs matplotlib as well).
 
 ## Cost
 
@@ -95,4 +96,4 @@ takes about 59 s of CPU at tt. The whole `signoff run` holds 21 mixer runs, 4 no
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
 | signoff/ | the configuration, the locked copy of the limits, and the pending list |
 | tests/ | tests of the measurement code |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet with its plots and their generator, the design review table and the design notes |
