@@ -26,8 +26,8 @@ logic and its flow are not built (see `signoff/pending`).
 
 ## Results
 
-All figures come from one `signoff run signoff/gurquad.toml` on the schematic (no layout
-extracted; gate routes and TIA input nodes carry estimated wire loads). Gain and I/Q phase are
+All figures come from the clean-clone CI run of `signoff run signoff/gurquad.toml`, on the
+schematic with no layout extracted. Gate routes and TIA input nodes carry estimated wire loads. Gain and I/Q phase are
 the worst over five fixed-seed mismatch samples at each corner. The noise figure is an estimate
 from .noise and Eq. (10.5), not a periodic noise analysis.
 
@@ -46,8 +46,8 @@ from .noise and Eq. (10.5), not a periodic noise analysis.
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The I/Q gain error is a stretch
-row and is missed at every corner. Curves and block figures are in doc/datasheet.md. Power at typical splits into 9.9 mW for the two OTAs and the
-bias and 3.7 mW for the phase drivers.
+row and is missed at every corner. Power at typical splits into 9.9 mW for the two OTAs
+and the bias and 3.7 mW for the phase drivers. Curves and block figures are in doc/datasheet.md.
 
 ## Ports
 
