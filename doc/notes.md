@@ -53,3 +53,7 @@ The drivers were sized at ss_hot, but ss_cold has the narrowest gate window (24.
 ## Phase drivers: heavier LO inputs
 
 The stronger NANDs load each LO line with about 90 fF (44 fF with the course sizes). Behind the bench's 100 ohm sources the edges at the NAND inputs slow from 26 ps to 35 ps (rise) and 31 ps (fall). The gate window hardly depends on the LO edge (0.25 % at ss_hot for 20 to 40 ps), but the LO buffer that replaces the bench source must drive this load, about 1.2 mW for the four lines at 1.2 V, which is not in the mixer's power figure.
+
+## IF droop from 1 MHz to 20 MHz near its limit at ss_hot
+
+Two hand runs of the mixer deck with the tone at LO + 1 MHz and a 1 us record (nominal, schematic) read 9.24 dB at tt and 7.94 dB at ss_hot, against 8.66 and 7.02 dB from the bench's 20 MHz tone. The drop from 1 to 20 MHz is 0.58 dB at tt and 0.92 dB at ss_hot, close to the 1 dB that the model's droop row allows. The model will show whether a higher RF CF pole or a smaller Cin is needed at the slow corners.
