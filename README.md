@@ -79,7 +79,7 @@ make test     # measurement tests, then signoff run signoff/gurquad.toml
 ```
 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
-redraws the datasheet's curves (it needs matplotlib as well).
+redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
 
 ## Cost
 
