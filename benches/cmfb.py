@@ -14,6 +14,7 @@ OUTPUTS = ["if_i_p", "if_i_n", "xi.y_p", "xi.y_n", "i(e.xi.einj_p)", "i(e.xi.ein
 
 
 def main(folder):
+    measure.check_operating_point(folder)
     voltage_run, current_run = loop.read_runs(folder, "cmfb", "p", PULL)
     injected, x, y, into_y = PULL
     gain = measure.double_injection(voltage_run[x], voltage_run[y], current_run[injected], current_run[into_y])

@@ -20,6 +20,7 @@ def enable_time(run):
 
 
 def main(folder):
+    measure.check_operating_point(folder)
     run = measure.read_table(os.path.join(folder, "enable.dat"), startup.OUTPUTS + ["v(en)"])
     at = enable_time(run) + SETTLE
     measure.figure("settle_error_mv", startup.settle_error_mv(run, at))

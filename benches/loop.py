@@ -54,6 +54,7 @@ def print_margins(results):
 
 
 def main(folder):
+    measure.check_operating_point(folder)
     names = ["drive_ip", "drive_in"]
     for _, instance, _ in CASES:
         names += [name for name in columns(instance) if name not in names]

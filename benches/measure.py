@@ -280,6 +280,16 @@ def value_at(time, value, at):
     return float(np.interp(at, time, value))
 
 
+def check_operating_point(folder):
+    """ngspice falls back to a transient operating point without an error; that run is void."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        if "transient op" in handle.read().lower():
+            raise MeasureError("operating point failed and fell back to a transient one")
+
+
 def run_post(main, bench):
     """Run a post-script's main on $SIGNOFF_DIR; a measurement error exits non-zero."""
     try:

@@ -18,6 +18,7 @@ GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
 
 
 def main(folder):
+    measure.check_operating_point(folder)
     vdd = measure.corner_value("SIGNOFF_VDD")
     vddlo = measure.corner_value("SIGNOFF_VDDLO")
     start, stop = SETTLE, SETTLE + PERIOD_IF

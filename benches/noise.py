@@ -16,18 +16,9 @@ FEEDBACK = ["onoise_n.xnet.xrf_p.xr.nr1", "onoise_n.xnet.xrf_n.xr.nr1"]
 RFX = "v(xdut.xfront.rfx)"
 
 
-def check_operating_point(folder):
-    path = os.path.join(folder, "run.log")
-    if not os.path.exists(path):
-        raise measure.MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        if "transient op" in handle.read().lower():
-            raise measure.MeasureError("operating point failed and fell back to a transient one")
-
-
 def main(folder, settle=SETTLE):
     temp = measure.corner_value("SIGNOFF_TEMP") + KELVIN
-    check_operating_point(folder)
+    measure.check_operating_point(folder)
 
     # OTA input noise at the spot frequency, RF taken out
     noise = measure.read_table(os.path.join(folder, "noise.dat"), ["onoise_spectrum", "inoise_spectrum"] + FEEDBACK)

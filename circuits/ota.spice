@@ -8,7 +8,7 @@ xcmfb out_p out_n vcm pull ib vdd vss ota_cmfb
 .subckt ota_amplifier in_p in_n out_p out_n pull ib vdd vss
 
 * pMOS mirrors, 20 um fingers throughout so the ratios hold
-* wide for a low saturation voltage: the tail keeps 40 mV at ss_cold with the pair at 0.3 V
+* wide for a low saturation voltage: the tail keeps about 50 mV above its saturation voltage at ss_cold
 xmb ib ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
 xm5 tail ib vdd vdd sg13_lv_pmos w=2940u l=0.5u ng=147
 
@@ -17,13 +17,13 @@ xm1 d1 in_p tail tail sg13_lv_pmos w=4800u l=1u ng=120
 xm2 d2 in_n tail tail sg13_lv_pmos w=4800u l=1u ng=120
 
 * loads, diode-connected for the common mode through ra
-* wide so that d1 sits near 0.42 V and m6 keeps its headroom at 0.3 V
+* wide so that d1 sits near 0.41 V and m6 keeps its headroom at 0.3 V
 xm3 d1 lg vss vss sg13_lv_nmos w=250u l=2u ng=25
 xm4 d2 lg vss vss sg13_lv_nmos w=250u l=2u ng=25
 xra1 d1 lg vss rppd w=2u l=11.5u
 xra2 d2 lg vss rppd w=2u l=11.5u
 
-* second stage, 1 mA a side from m7; m6 mirrors the loads at 0.73 mA and m8 takes the rest
+* second stage, 1 mA a side from m7; m6 mirrors the loads at 0.70 mA (tt) and m8 takes the rest
 * m6 is short to keep d1 light, so its share moves with the nMOS corners
 xm6a out_p d1 vss vss sg13_lv_nmos w=84u l=0.5u ng=8
 xm6b out_n d2 vss vss sg13_lv_nmos w=84u l=0.5u ng=8

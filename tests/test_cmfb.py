@@ -17,6 +17,7 @@ OUTPUT_FORWARD = two_pole(2.0, 1e5, 15e6)
 
 
 def write_cmfb_runs(folder, sign=1.0, pull_forward=PULL_FORWARD):
+    (folder / "run.log").write_text("No. of Data Rows : 1201\n")
     drive, x, y, into = cmfb.PULL
     for suffix, run in zip("vi", injection_runs(pull_forward, SOURCE, LOAD)):
         columns = {drive: sign * run["drive"], x: sign * run["x"], y: sign * run["y"], into: sign * run["into"]}

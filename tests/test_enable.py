@@ -15,6 +15,11 @@ import enable  # noqa: E402
 RISE = 0.4e-6
 
 
+@pytest.fixture(autouse=True)
+def clean_log(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 2201\n")
+
+
 def en_rising(time, at=RISE, level=1.2):
     return {"v(en)": level * np.clip((time - at) / 1e-9, 0, 1)}
 

@@ -81,6 +81,7 @@ FORWARDS = {
 
 
 def write_loop_runs(folder, sign=1.0):
+    (folder / "run.log").write_text("No. of Data Rows : 1201\n")
     for mode, weights in (("d", loop.DIFFERENTIAL), ("c", loop.COMMON_MODE)):
         voltage_columns, current_columns = {}, {}
         for instance in ("xopen", "xclosed", "xaveraged"):

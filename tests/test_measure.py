@@ -163,3 +163,13 @@ def test_figure_refuses_nan(capsys):
         measure.figure("gain_db", float("nan"))
     measure.figure("gain_db", 8.25)
     assert capsys.readouterr().out == "gain_db = 8.25\n"
+
+
+def test_check_operating_point(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(str(tmp_path))
+    (tmp_path / "run.log").write_text("No. of Data Rows : 10\n")
+    measure.check_operating_point(str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(str(tmp_path))

@@ -40,6 +40,8 @@ def write_run(folder, gain_i=8.0, gain_q=8.0, q_lead_deg=90.0, supply_ma=10.0, l
     for index, gate in enumerate(GATES):
         columns[f"v(xdut.xfront.xcore.{gate})"] = gate_wave(time, index * PERIOD / 4)
     names = list(columns)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("No. of Data Rows : 52501\n")
     with open(os.path.join(folder, "mixer.dat"), "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
         for row in np.column_stack([time] + [columns[name] for name in names]):
@@ -100,4 +102,12 @@ def test_missing_corner_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     write_run(tmp_path)
     with pytest.raises(measure.MeasureError):
+        mixer.main(str(tmp_path))
+
+
+def test_transient_operating_point_fails(tmp_path, corner):
+    write_run(tmp_path)
+    with open(os.path.join(tmp_path, "run.log"), "a") as handle:
+        handle.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(measure.MeasureError, match="transient"):
         mixer.main(str(tmp_path))
