@@ -86,7 +86,7 @@ redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip ins
 Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one thread at tt.
 One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most)
 takes about 59 s of CPU at tt. The whole `signoff run` holds 21 mixer runs, 4 noise runs and 16 shorter runs; in CI on a clean clone it took
-3 min 54 s on 8 cores (26.0 min of CPU). The measurement tests take a few seconds.
+4 min 9 s on 8 cores (27.7 min of CPU). The measurement tests take a few seconds.
 
 ## Files
 
