@@ -1,6 +1,7 @@
 * Gurquad OTA common-mode loops: CMFB broken at the pull-down gates, and both loops at the outputs
 .include circuits/tia.spice
 .include circuits/gurquad.spice
+.include benches/sources.spice
 
 * more Newton steps for the operating point at ss_cold
 .options itl1=500
@@ -23,19 +24,12 @@ vdd vdd 0 {vdd}
 vddlo vdd_lo 0 {vddlo}
 
 * bias reference, common mode and enable
-iref vdd ibias 50u
-rref vdd ibias 1meg
-cref vdd ibias 1p
-vcm vcm_src 0 0.3
-rcm vcm_src vcm 10k
+xreference ibias vcm vdd 0 bench_reference
 ren vdd en 1k
 
 * switches open: every LO input low behind 100 ohm, RF source 50 ohm
 rrf rf 0 50
-rlo_i_p lo_i_p 0 100
-rlo_i_n lo_i_n 0 100
-rlo_q_p lo_q_p 0 100
-rlo_q_n lo_q_n 0 100
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo_low
 
 * injection drives, one unit each, set by alter for each run
 vdrive_pv drive_pv 0 dc 0 ac 0
@@ -51,12 +45,8 @@ xq x_qp x_qn if_q_p if_q_n vcm ib_q vdd 0 tia
 xbias ibias en ib_i ib_q vdd 0 bias
 
 * channel filter load
-cif_i_p if_i_p 0 1p
-cif_i_n if_i_n 0 1p
-cif_q_p if_q_p 0 1p
-cif_q_n if_q_n 0 1p
-rif_i if_i_p if_i_n 20k
-rif_q if_q_p if_q_n 20k
+xload_i if_i_p if_i_n 0 bench_load
+xload_q if_q_p if_q_n 0 bench_load
 
 .control
 set wr_singlescale

@@ -1,9 +1,12 @@
 * Gurquad OTA loop gain: Middlebrook double injection at the I OTA outputs
 .include circuits/tia.spice
 .include circuits/gurquad.spice
+.include benches/sources.spice
 
 * the three copies need more Newton steps for their operating point at ss_cold
 .options itl1=500
+
+.param rin_low=19
 
 * I TIA opened between the OTA outputs (y) and the CMFB sense, network and loads (x)
 .subckt opened_tia in_p in_n x_p x_n vcm ib vdd vss drive_vp drive_vn drive_ip drive_in
@@ -18,18 +21,10 @@ xnet in_p in_n x_p x_n vss tia_network
 
 * bias reference, common mode, enable and channel-filter loads
 .subckt bench_sources ibias vcm en if_i_p if_i_n if_q_p if_q_n vdd vss
-iref vdd ibias 50u
-rref vdd ibias 1meg
-cref vdd ibias 1p
-vcm vcm_src vss 0.3
-rcm vcm_src vcm 10k
+xreference ibias vcm vdd vss bench_reference
 ren vdd en 1k
-cif_i_p if_i_p vss 1p
-cif_i_n if_i_n vss 1p
-cif_q_p if_q_p vss 1p
-cif_q_n if_q_n vss 1p
-rif_i if_i_p if_i_n 20k
-rif_q if_q_p if_q_n 20k
+xload_i if_i_p if_i_n vss bench_load
+xload_q if_q_p if_q_n vss bench_load
 .ends bench_sources
 
 * switch front with static LO levels behind 100 ohm, RF source 50 ohm
@@ -46,9 +41,9 @@ xbias ibias en ib_i ib_q vdd vss bias
 xsources ibias vcm en x_p x_n if_q_p if_q_n vdd vss bench_sources
 .ends front_case
 
-* time-averaged source in place of the front, 4 (RS + Rin) a side with Rin at tt
+* time-averaged source in place of the front, 4 (RS + Rin) a side with the lowest Rin of the corners (ff_cold)
 .subckt averaged_case vdd vss drive_vp drive_vn drive_ip drive_in
-rsource x_ip x_in {8 * (50 + 28)}
+rsource x_ip x_in {8 * (50 + rin_low)}
 xi x_ip x_in x_p x_n vcm ib_i vdd vss drive_vp drive_vn drive_ip drive_in opened_tia
 xq x_qp x_qn if_q_p if_q_n vcm ib_q vdd vss tia
 xbias ibias en ib_i ib_q vdd vss bias

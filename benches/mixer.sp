@@ -1,42 +1,28 @@
 * Gurquad mixer bench: tone at LO + 20 MHz, 55 ns settling, one IF period
 .include circuits/tia.spice
 .include circuits/gurquad.spice
+.include benches/sources.spice
 
 .param flo=2.4g tlo={1/flo} tedge=30p frf={flo+20meg} vrf=10m
 
-* supplies, bias reference and common mode
+* supplies, bias reference, common mode and enable
 vdd vdd 0 {vdd}
 vddlo vdd_lo 0 {vddlo}
-iref vdd ibias 50u
-rref vdd ibias 1meg
-cref vdd ibias 1p
-rcm vcm_src vcm 10k
-vcm vcm_src 0 0.3
+xreference ibias vcm vdd 0 bench_reference
 ren vdd en 1k
 
 * RF source, 50 ohm
 vrf rf_src 0 sin(0 {vrf} {frf})
 rrf rf_src rf 50
 
-* quadrature LO, I leads Q by a quarter period
-vlo_i_p lo_i_p_src 0 pulse(0 {vddlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_i_n lo_i_n_src 0 pulse({vddlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_q_p lo_q_p_src 0 pulse(0 {vddlo} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_q_n lo_q_n_src 0 pulse({vddlo} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlo_i_p lo_i_p_src lo_i_p 100
-rlo_i_n lo_i_n_src lo_i_n 100
-rlo_q_p lo_q_p_src lo_q_p 100
-rlo_q_n lo_q_n_src lo_q_n 100
+* quadrature LO
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo
 
 xdut rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo 0 gurquad
 
 * channel filter load
-cif_i_p if_i_p 0 1p
-cif_i_n if_i_n 0 1p
-cif_q_p if_q_p 0 1p
-cif_q_n if_q_n 0 1p
-rif_i if_i_p if_i_n 20k
-rif_q if_q_p if_q_n 20k
+xload_i if_i_p if_i_n 0 bench_load
+xload_q if_q_p if_q_n 0 bench_load
 
 * replica switch for the turn-on voltage, source and drain at the common mode
 vrep_g rep_g 0 0

@@ -1,6 +1,7 @@
 * Gurquad start-up: supplies, reference and common mode ramp from zero in 10 us, LO stopped
 .include circuits/tia.spice
 .include circuits/gurquad.spice
+.include benches/sources.spice
 
 .param ramp=10u
 
@@ -15,21 +16,14 @@ rcm vcm_src vcm 10k
 ren vdd en 1k
 
 * LO held low behind 100 ohm, RF source 50 ohm
-rlo_i_p lo_i_p 0 100
-rlo_i_n lo_i_n 0 100
-rlo_q_p lo_q_p 0 100
-rlo_q_n lo_q_n 0 100
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo_low
 rrf rf 0 50
 
 xdut rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo 0 gurquad
 
 * channel filter load
-cif_i_p if_i_p 0 1p
-cif_i_n if_i_n 0 1p
-cif_q_p if_q_p 0 1p
-cif_q_n if_q_n 0 1p
-rif_i if_i_p if_i_n 20k
-rif_q if_q_p if_q_n 20k
+xload_i if_i_p if_i_n 0 bench_load
+xload_q if_q_p if_q_n 0 bench_load
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 
