@@ -9,6 +9,7 @@ import measure  # noqa: E402
 LO = 2.4e9
 IF = 20e6
 SOURCE = 0.01
+VCM = 0.3
 SETTLE = 55e-9
 SHIFT = 10e-9
 SETTLED_DEG = 0.1
@@ -44,6 +45,10 @@ def main(folder):
     measure.figure("gain_db", measure.gain_db(quadrature, SOURCE))
     measure.figure("phase_error_deg", measure.phase_error_deg(in_phase, quadrature))
     measure.figure("gain_error_db", measure.gain_error_db(in_phase, quadrature))
+
+    # output common mode against vcm
+    common = [measure.average(time, run[column], start, stop) for column in columns[:4]]
+    measure.figure("cm_error_mv", 1e3 * abs(measure.worst([value - VCM for value in common])))
 
     # supply power, phase generator and bias reference included
     power = -vdd * measure.average(time, run["i(vdd)"], start, stop)

@@ -20,7 +20,8 @@ def gate_wave(time, delay):
     return 1.2 * (np.clip(phase / edge, 0, 1) - np.clip((phase - PERIOD / 4) / edge, 0, 1))
 
 
-def write_run(folder, gain_i=8.0, gain_q=8.0, q_lead_deg=90.0, supply_ma=10.0, lo_ma=2.5, decay=None):
+def write_run(folder, gain_i=8.0, gain_q=8.0, q_lead_deg=90.0, supply_ma=10.0, lo_ma=2.5, decay=None,
+              common=(0.3, 0.3, 0.3, 0.3)):
     time = np.arange(0.0, 105.001e-9, 2e-12)
     amplitude_i = 0.01 * 10 ** (gain_i / 20)
     amplitude_q = 0.01 * 10 ** (gain_q / 20)
@@ -30,10 +31,10 @@ def write_run(folder, gain_i=8.0, gain_q=8.0, q_lead_deg=90.0, supply_ma=10.0, l
     if decay is not None:
         differential_q = differential_q + 0.01 * np.exp(-time / decay) * np.sin(2 * math.pi * 17e6 * time)
     columns = {
-        "v(if_i_p)": 0.3 + differential_i / 2,
-        "v(if_i_n)": 0.3 - differential_i / 2,
-        "v(if_q_p)": 0.3 + differential_q / 2,
-        "v(if_q_n)": 0.3 - differential_q / 2,
+        "v(if_i_p)": common[0] + differential_i / 2,
+        "v(if_i_n)": common[1] - differential_i / 2,
+        "v(if_q_p)": common[2] + differential_q / 2,
+        "v(if_q_n)": common[3] - differential_q / 2,
         "i(vdd)": np.full_like(time, -supply_ma * 1e-3),
         "i(vddlo)": np.full_like(time, -lo_ma * 1e-3),
     }
@@ -79,6 +80,17 @@ def test_known_mixer(tmp_path, capsys, corner):
     assert result["power_mw"][0] == pytest.approx(15.0, abs=0.01)
     assert result["lo_power_mw"][0] == pytest.approx(3.0, abs=0.01)
     assert result["window_min_pct"][0] == pytest.approx(result["window_max_pct"][0], abs=0.01)
+
+
+@pytest.mark.parametrize("common, expected", [
+    ((0.3, 0.294, 0.3, 0.302), 6.0),
+    ((0.302, 0.3, 0.288, 0.3), 12.0),
+    ((0.31, 0.3, 0.3, 0.305), 10.0),
+])
+def test_output_common_mode_worst(tmp_path, capsys, corner, common, expected):
+    write_run(tmp_path, common=common)
+    mixer.main(str(tmp_path))
+    assert figures(capsys.readouterr().out)["cm_error_mv"][0] == pytest.approx(expected, abs=0.01)
 
 
 def test_phase_error_sign_either_way(tmp_path, capsys, corner):
