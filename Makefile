@@ -1,6 +1,7 @@
 # Gurquad
 
 CONFIG := signoff/gurquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
@@ -18,9 +19,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# OPEN (exit 0) leaves only what signoff/pending lists; FAIL and ERROR stop here
+# every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
