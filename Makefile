@@ -4,7 +4,7 @@ CONFIG := signoff/gurquad.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: mixer sim test unit signoff pending plots clean
+.PHONY: mixer sim test unit signoff pending plots clean twotone droop
 
 mixer:
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -32,3 +32,24 @@ clean:
 plots:
 	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc
+
+# two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
+# (about 15 CPU minutes a corner); logs in build/twotone_CORNER.log
+twotone:
+	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
+	for corner in $$corners; do \
+		signoff sim $(CONFIG) twotone --corner $$corner --samples 0 -j 1 --out build/twotone_$$corner \
+			> build/twotone_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/corners.py twotone build $$corners && exit $$status
+
+# gain at LO + 1 MHz against the mixer bench's LO + 20 MHz, the four corners side by side on one core each
+droop:
+	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
+	for corner in $$corners; do \
+		signoff sim $(CONFIG) mixer droop --corner $$corner --samples 0 -j 1 --out build/droop_$$corner \
+			> build/droop_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/corners.py droop build $$corners && exit $$status

@@ -72,6 +72,20 @@ def gain_db(amplitude, source_amplitude):
     return 20.0 * math.log10(abs(amplitude) / source_amplitude)
 
 
+def available_dbm(open_circuit, resistance):
+    """Available power of a sine source in dBm, from its open-circuit amplitude."""
+    if open_circuit <= 0 or resistance <= 0:
+        raise MeasureError("available power of a non-physical source")
+    return 10.0 * math.log10(open_circuit ** 2 / (8.0 * resistance) / 1e-3)
+
+
+def intercept_dbm(input_dbm, fundamental, product):
+    """Third-order intercept referred to the input, from one tone's and one product's output amplitudes."""
+    if abs(fundamental) == 0 or abs(product) == 0:
+        raise MeasureError("intercept of a zero amplitude")
+    return input_dbm + 10.0 * math.log10(abs(fundamental) / abs(product))
+
+
 def wrap_deg(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
@@ -278,6 +292,28 @@ def value_at(time, value, at):
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{at:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
     return float(np.interp(at, time, value))
+
+
+def printed_values(path, name):
+    """Every value printed as "name = number" in a log, in order."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    values = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split("=")
+            if len(fields) != 2 or fields[0].strip() != name:
+                continue
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {name} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is not finite")
+            values.append(value)
+    if not values:
+        raise MeasureError(f"{path}: no {name}")
+    return values
 
 
 def check_operating_point(folder):
