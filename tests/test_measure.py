@@ -173,3 +173,25 @@ def test_check_operating_point(tmp_path):
     (tmp_path / "run.log").write_text("Note: Transient op started\n")
     with pytest.raises(measure.MeasureError):
         measure.check_operating_point(str(tmp_path))
+
+
+# values printed in a log
+
+def test_printed_values(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("gain_db = 8.5\nNo. of Data Rows : 10\ngain_db = 8.25\nphase_error_deg = 0.3\n")
+    assert measure.printed_values(str(path), "gain_db") == [8.5, 8.25]
+    assert measure.printed_values(str(path), "phase_error_deg") == [0.3]
+
+
+@pytest.mark.parametrize("text", ["gain_db = 8.5\n", "power_mw = \n", "power_mw = nan\n", "power_mw = 1,2\n"])
+def test_printed_values_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.printed_values(str(path), "power_mw")
+
+
+def test_printed_values_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.printed_values(str(tmp_path / "none.log"), "gain_db")

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corners  # noqa: E402
 import measure  # noqa: E402
 import twotone  # noqa: E402
 
@@ -192,3 +193,35 @@ def test_bad_log_fails(tmp_path, log, message):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         twotone.main(str(tmp_path))
+
+
+# the make target's table
+
+TABLE_FIGURES = {
+    "tone_dbm": -25.0, "i_3mhz_mv": 114.2, "i_5mhz_mv": 113.9, "i_im3_1mhz_uv": 159.0, "i_im3_7mhz_uv": 236.0,
+    "q_3mhz_mv": 114.0, "q_5mhz_mv": 113.7, "q_im3_1mhz_uv": 150.0, "q_im3_7mhz_uv": 230.0,
+    "iip3_i_dbm": 2.8, "iip3_q_dbm": 2.9, "iip3_low_dbm": 3.6, "iip3_high_dbm": 2.8, "iip3_dbm": 2.8,
+}
+
+
+def write_post(build, corner, figures):
+    folder = os.path.join(build, f"twotone_{corner}", "spec", "twotone", corner)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "post.log"), "w") as handle:
+        handle.write("settling_db = 0.01\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_twotone_table(tmp_path, capsys):
+    write_post(str(tmp_path), "ss_hot", TABLE_FIGURES)
+    assert corners.main(["twotone", str(tmp_path), "ss_hot"]) == 0
+    row = capsys.readouterr().out.splitlines()[2]
+    assert row == ("| ss_hot | -25.0 | 114.20 / 113.90 | 159.0 / 236.0 | 114.00 / 113.70 | 150.0 / 230.0 "
+                   "| +3.60 | +2.80 | +2.80 |")
+
+
+@pytest.mark.parametrize("drop", [None, "iip3_dbm"])
+def test_twotone_table_missing_figures_fail(tmp_path, capsys, drop):
+    if drop:
+        write_post(str(tmp_path), "tt", {name: value for name, value in TABLE_FIGURES.items() if name != drop})
+    assert corners.main(["twotone", str(tmp_path), "tt"]) == 1
+    assert "| tt | failed:" in capsys.readouterr().out
