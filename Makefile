@@ -34,7 +34,7 @@ plots:
 	$(PYTHON) doc/plots.py build/plots/spec doc
 
 # two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
-# (about 15 CPU minutes a corner); logs in build/twotone_CORNER.log
+# (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log
 twotone:
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
 	for corner in $$corners; do \
