@@ -269,6 +269,16 @@ def ssb_noise_terms(feedback, switch, source, density, temp, temp0=T0):
     return source_term, switch_term, feedback_term, amplifier_term
 
 
+def sink_noise_term(current, switch, source, temp0=T0):
+    """Noise factor term of a current noise source at each TIA input, in A/rtHz.
+
+    Such a source reaches the output through RF just as RF's own noise current does, so its
+    term is the RF term of Eq. (10.5) with current squared in place of 4kT/RF."""
+    if not (current >= 0 and switch >= 0 and source > 0 and temp0 > 0):
+        raise MeasureError("noise figure of a non-physical argument")
+    return current ** 2 * math.pi ** 2 * (source + switch) ** 2 / (4 * BOLTZMANN * temp0 * source)
+
+
 def noise_figure_db(terms):
     return 10.0 * math.log10(sum(terms))
 

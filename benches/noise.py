@@ -1,5 +1,6 @@
 """Noise bench figures: SSB noise figure estimate by Eq. (10.5) with the simulated Rin."""
 
+import math
 import os
 import sys
 
@@ -13,6 +14,7 @@ SPOT = 1e6
 SOURCE_RESISTANCE = 50.0
 KELVIN = 273.15
 FEEDBACK = ["onoise_n.xnet.xrf_p.xr.nr1", "onoise_n.xnet.xrf_n.xr.nr1"]
+SINK_PROBE = 1.0
 RFX = "v(xdut.xfront.rfx)"
 
 
@@ -38,9 +40,17 @@ def main(folder, settle=SETTLE):
     run = measure.read_table(os.path.join(folder, "rin.dat"), [RFX, "i(vrf)"])
     rin = measure.input_resistance(run["scale"], run[RFX], -run["i(vrf)"], TONE, settle, settle + PERIOD_IF)
 
+    # sink noise current at one input; the probe reads both sinks, uncorrelated, across 1 ohm each
+    sink = measure.read_table(os.path.join(folder, "sink.dat"), ["onoise_spectrum"])
+    sink_current = measure.at_frequency(sink, "onoise_spectrum", SPOT) / SINK_PROBE / math.sqrt(2)
+    if not sink_current > 0:
+        raise measure.MeasureError("sink noise not positive")
+
     terms = measure.ssb_noise_terms(feedback, rin, SOURCE_RESISTANCE, density, temp)
+    terms += (measure.sink_noise_term(sink_current, rin, SOURCE_RESISTANCE),)
     measure.figure("nf_ssb_db", measure.noise_figure_db(terms))
     measure.figure("en_nv", density * 1e9)
+    measure.figure("sink_noise_pa", sink_current * 1e12)
     measure.figure("rin_ohm", rin)
     measure.figure("rf_ohm", feedback)
 

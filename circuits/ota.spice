@@ -2,6 +2,7 @@
 .subckt ota in_p in_n out_p out_n vcm ib vdd vss
 xamp in_p in_n out_p out_n pull ib vdd vss ota_amplifier
 xcmfb out_p out_n vcm pull ib vdd vss ota_cmfb
+xsinks in_p in_n ib vdd vss ota_sinks
 .ends ota
 
 * amplifier and pull-downs, apart so a bench can break the CMFB at pull
@@ -60,3 +61,15 @@ xm13 pull c1 vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 xcmp pull out_p cap_cmim w=25u l=25u
 xcmn pull out_n cap_cmim w=25u l=25u
 .ends ota_cmfb
+
+* input sinks, 210 uA each, so the inputs sit near 0.2 V with the outputs at 0.3 V
+.subckt ota_sinks in_p in_n ib vdd vss
+
+* reference leg, 50 uA from the pMOS bias into an nMOS diode
+xmr sref ib vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
+xmd sref sref vss vss sg13_lv_nmos w=48u l=4u ng=6
+
+* sinks at 3.7 times the leg; W/L 44 keeps gm/ID near 10 and the drain at 0.2 V out of triode
+xms_p in_p sref vss vss sg13_lv_nmos w=176u l=4u ng=22
+xms_n in_n sref vss vss sg13_lv_nmos w=176u l=4u ng=22
+.ends ota_sinks

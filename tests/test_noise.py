@@ -62,6 +62,33 @@ def test_non_physical_arguments_fail():
         measure.ssb_noise_terms(200.0, 20.6, 50.0, 1.29e-9, 0.0)
 
 
+# sink noise current at the TIA inputs
+
+def test_sink_term_of_typed_figures():
+    assert abs(measure.sink_noise_term(5.36e-12, 22.9, 50.0) / 1.882 - 1) < 0.002
+
+
+def test_sink_term_matches_the_feedback_term():
+    # a sink with the noise current of RF at 290 K adds exactly RF's own term
+    feedback = 470.0
+    current = math.sqrt(4 * measure.BOLTZMANN * measure.T0 / feedback)
+    rf_term = measure.ssb_noise_terms(feedback, 30.0, 50.0, 0.0, measure.T0)[2]
+    assert abs(measure.sink_noise_term(current, 30.0, 50.0) / rf_term - 1) < 1e-12
+
+
+def test_sink_term_goes_with_power():
+    single = measure.sink_noise_term(5e-12, 30.0, 50.0)
+    assert abs(measure.sink_noise_term(10e-12, 30.0, 50.0) / single - 4) < 1e-12
+    assert measure.sink_noise_term(5e-12, 45.0, 50.0) > single
+
+
+def test_sink_term_non_physical_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sink_noise_term(-1e-12, 30.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sink_noise_term(5e-12, 30.0, 0.0)
+
+
 # input noise with the feedback resistors taken out
 
 def test_input_noise_removes_contributions():
@@ -120,7 +147,7 @@ def write(path, header, rows):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def bench_folder(folder, density=2.0e-9, feedback=480.0, rin=30.0):
+def bench_folder(folder, density=2.0e-9, feedback=480.0, rin=30.0, sink=5.0e-12):
     frequencies = [0.5e6, 1e6, 2e6]
     gain = 2.4
     resistor = 2.7e-9
@@ -130,6 +157,9 @@ def bench_folder(folder, density=2.0e-9, feedback=480.0, rin=30.0):
     admittance = 1.0 / complex(feedback, -2.0)
     write(folder / "rf.dat", ["frequency", "rf_real", "rf_imag"],
           [[f, admittance.real, admittance.imag] for f in frequencies])
+    # both sinks across 1 ohm each, read differentially
+    write(folder / "sink.dat", ["frequency", "onoise_spectrum"],
+          [[f, sink * math.sqrt(2) * (1 + (0.0 if f == 1e6 else 1.0))] for f in frequencies])
     time, voltage, current = port(complex(rin, -3.0), step=2e-12)
     # the source's own current flows out of the mixer's RF pin
     write(folder / "rin.dat", ["time", noise.RFX, "i(vrf)"], zip(time, voltage, -current))
@@ -148,8 +178,29 @@ def test_bench_figures(tmp_path, monkeypatch, capsys):
     assert abs(printed["en_nv"] - 2.0) < 1e-4
     assert abs(printed["rin_ohm"] - 30.0) < 0.05
     assert abs(printed["rf_ohm"] - 480.0) < 1e-3
+    assert abs(printed["sink_noise_pa"] - 5.0) < 1e-4
     expected = measure.ssb_noise_terms(480.0, 30.0, 50.0, 2.0e-9, 358.15)
+    expected += (measure.sink_noise_term(5.0e-12, 30.0, 50.0),)
     assert abs(printed["nf_ssb_db"] - measure.noise_figure_db(expected)) < 0.01
+
+
+def test_bench_adds_the_sinks(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    bench_folder(tmp_path, sink=1e-15)
+    noise.main(str(tmp_path))
+    quiet = figures(capsys.readouterr().out)["nf_ssb_db"]
+    bench_folder(tmp_path, sink=6.5e-12)
+    noise.main(str(tmp_path))
+    loud = figures(capsys.readouterr().out)["nf_ssb_db"]
+    # 6.5 pA/rtHz is about RF's own noise current at 480 ohm
+    assert 0.4 < loud - quiet < 1.5
+
+
+def test_silent_sinks_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    bench_folder(tmp_path, sink=0.0)
+    with pytest.raises(measure.MeasureError):
+        noise.main(str(tmp_path))
 
 
 def test_bench_uses_the_corner_temperature(tmp_path, monkeypatch, capsys):
@@ -163,7 +214,7 @@ def test_bench_uses_the_corner_temperature(tmp_path, monkeypatch, capsys):
     assert hot - cold > 0.3
 
 
-@pytest.mark.parametrize("name", ["noise.dat", "rf.dat", "rin.dat", "run.log"])
+@pytest.mark.parametrize("name", ["noise.dat", "rf.dat", "rin.dat", "sink.dat", "run.log"])
 def test_missing_file_fails(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     bench_folder(tmp_path)
@@ -178,6 +229,16 @@ def test_garbled_noise_file_fails(tmp_path, monkeypatch):
     text = (tmp_path / "noise.dat").read_text().splitlines()
     text[2] = text[2].replace("e-09", "e-0x", 1)
     (tmp_path / "noise.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        noise.main(str(tmp_path))
+
+
+def test_garbled_sink_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    bench_folder(tmp_path)
+    text = (tmp_path / "sink.dat").read_text().splitlines()
+    text[2] = text[2] + " 1.0"
+    (tmp_path / "sink.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(measure.MeasureError):
         noise.main(str(tmp_path))
 
