@@ -3,8 +3,11 @@
 CONFIG := signoff/gurquad.toml
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: mixer sim test unit signoff pending plots clean
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png
 
 mixer:
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -32,3 +35,13 @@ clean:
 plots:
 	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc
+
+# switch core GDS and its extraction with the fingers merged, which the benches simulate
+layout:
+	mkdir -p build/gds build/pex
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/switch_core.tcl </dev/null
+	$(PYTHON) layout/merge_fingers.py build/pex/switch_core.magic.spice circuits/switch_core.spice switch_core build/pex/switch_core.spice
+
+# layout picture for the documents (the kit's Python with the klayout module)
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/gds/switch_core.gds doc/switch_core_layout.png

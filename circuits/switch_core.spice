@@ -22,12 +22,6 @@ xsw_ip rf g_ip x_ip vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsw_qp rf g_qp x_qp vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsw_in rf g_in x_in vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsw_qn rf g_qn x_qn vss sg13_lv_nmos w=64u l=0.13u ng=8
-
-* estimated wire load, 20 um Metal2 gate route with the switch's own gate wiring
-cwire_ip g_ip vss 10f
-cwire_qp g_qp vss 10f
-cwire_in g_in vss 10f
-cwire_qn g_qn vss 10f
 .ends switch_core
 
 * NAND2, input top starts the pulse and input bottom ends it
