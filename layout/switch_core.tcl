@@ -1,5 +1,7 @@
 # Gurquad switch core layout
 
+# finger pitch of the generator at l = 0.13 um, and the slice of one phase, set by
+# the NAND's pMOS row (xpb beside xpt)
 set pitch 0.51
 set slice 5.6
 set centers {7.0 12.6 18.2 23.8}
@@ -56,8 +58,8 @@ proc device {type w nf gate cx bottom {viagate 100}} {
 proc strap {dev parity y1 y2 {x1 ""} {x2 ""}} {
     set strips [dict get $dev strips]
     set chosen {}
-    foreach x $strips k [lsearch -all $strips *] {
-        if {$k % 2 == $parity} {lappend chosen $x}
+    for {set k $parity} {$k < [llength $strips]} {incr k 2} {
+        lappend chosen [lindex $strips $k]
     }
     if {$x1 eq ""} {set x1 [expr {[lindex $chosen 0] - 0.13}]}
     if {$x2 eq ""} {set x2 [expr {[lindex $chosen end] + 0.13}]}
@@ -86,6 +88,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # supply tie: a Metal1 tap goes up through a Metal2 pad, a rail straight to the column
+# Via1 and via2 sit side by side, since Magic's enclosure check fails on a partial stack.
 proc to_column {columns y metal} {
     foreach x $columns {
         if {$metal eq "metal1"} {
@@ -136,7 +139,7 @@ rail $vdd_columns 19.6 20.0
 rail $vdd_columns 24.15 24.55
 rail $vss_columns 34.3 34.7
 
-# LO lines, top to bottom input taps drop from them
+# LO lines; each NAND input taps one of them from below
 set lo_lines {lo_i_p 36.8 lo_q_p 37.6 lo_i_n 38.4 lo_q_n 39.2}
 foreach {name y} $lo_lines {
     rect metal4 0.3 [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
@@ -178,7 +181,8 @@ foreach cx [lrange $centers 0 end-1] {
     foreach y $rf_straps {via via2 $x $y}
 }
 
-# dummies, gate, drain and source tied to vss
+# dummies at the switches' own gap, so the outer switches have the neighbours of the inner
+# ones; gate, drain and source on vss, which LVS drops as shorted
 foreach cx [list [expr {[lindex $centers 0] - 4.07}] [expr {[lindex $centers end] + 4.07}]] {
     device nmos 8 2 top $cx 1.6 0
     rect metal1 [expr {$cx - 0.64}] 9.3 [expr {$cx + 0.64}] 9.925
