@@ -1,13 +1,14 @@
 # Gurquad
 
 CONFIG := signoff/gurquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop
 
 mixer:
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -21,9 +22,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# OPEN (exit 0) leaves only what signoff/pending lists; FAIL and ERROR stop here
+# every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -45,3 +46,24 @@ layout:
 # layout picture for the documents (the kit's Python with the klayout module)
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds/switch_core.gds doc/switch_core_layout.png
+
+# two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
+# (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log
+twotone:
+	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
+	for corner in $$corners; do \
+		signoff sim $(CONFIG) twotone --corner $$corner --samples 0 -j 1 --out build/twotone_$$corner \
+			> build/twotone_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/corners.py twotone build $$corners && exit $$status
+
+# gain at LO + 1 MHz against the mixer bench's LO + 20 MHz, the four corners side by side on one core each
+droop:
+	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
+	for corner in $$corners; do \
+		signoff sim $(CONFIG) mixer droop --corner $$corner --samples 0 -j 1 --out build/droop_$$corner \
+			> build/droop_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/corners.py droop build $$corners && exit $$status
