@@ -2,61 +2,40 @@
 .include circuits/tia.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
+.include circuits/gurquad.spice
+.include benches/sources.spice
 
 .param flo=2.4g tlo={1/flo} tedge=30p frf={flo+20meg} vrf=10m
 
-* supplies, bias reference and common mode
+* supplies, bias reference, common mode and enable
 vdd vdd 0 {vdd}
 vddlo vdd_lo 0 {vddlo}
-iref vdd ibias 50u
-rref vdd ibias 1meg
-cref vdd ibias 1p
-rcm vcm_src vcm 10k
-vcm vcm_src 0 0.3
+xreference ibias vcm vdd 0 bench_reference
 ren vdd en 1k
 
-* RF source, 50 ohm, and CC 20 pF in two plates
+* RF source, 50 ohm
 vrf rf_src 0 sin(0 {vrf} {frf})
 rrf rf_src rf 50
-xcc1 rf rfx cap_cmim w=81u l=81u
-xcc2 rf rfx cap_cmim w=81u l=81u
 
-* quadrature LO, I leads Q by a quarter period
-vlo_i_p lo_i_p_src 0 pulse(0 {vddlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_i_n lo_i_n_src 0 pulse({vddlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_q_p lo_q_p_src 0 pulse(0 {vddlo} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo_q_n lo_q_n_src 0 pulse({vddlo} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlo_i_p lo_i_p_src lo_i_p 100
-rlo_i_n lo_i_n_src lo_i_n 100
-rlo_q_p lo_q_p_src lo_q_p 100
-rlo_q_n lo_q_n_src lo_q_n 100
+* quadrature LO
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo
 
-xdut rfx lo_i_p lo_i_n lo_q_p lo_q_n x_ip x_in x_qp x_qn vdd_lo 0 switch_core
+* coupling capacitor, core and wire loads as in the mixer
+xfront rf lo_i_p lo_i_n lo_q_p lo_q_n x_ip x_in x_qp x_qn vdd_lo 0 gurquad_front
 
-* switch currents, core outputs to TIA inputs
+* switch currents, front outputs to TIA inputs
 vsense_ip x_ip tia_ip 0
 vsense_in x_in tia_in 0
 vsense_qp x_qp tia_qp 0
 vsense_qn x_qn tia_qn 0
-
-* estimated wire loads, RF node and TIA inputs
-cwire_rf rfx 0 30f
-cwire_ip tia_ip 0 20f
-cwire_in tia_in 0 20f
-cwire_qp tia_qp 0 20f
-cwire_qn tia_qn 0 20f
 
 xtia_i tia_ip tia_in if_i_p if_i_n vcm ib_i vdd 0 tia
 xtia_q tia_qp tia_qn if_q_p if_q_n vcm ib_q vdd 0 tia
 xbias ibias en ib_i ib_q vdd 0 bias
 
 * channel filter load
-cif_i_p if_i_p 0 1p
-cif_i_n if_i_n 0 1p
-cif_q_p if_q_p 0 1p
-cif_q_n if_q_n 0 1p
-rif_i if_i_p if_i_n 20k
-rif_q if_q_p if_q_n 20k
+xload_i if_i_p if_i_n 0 bench_load
+xload_q if_q_p if_q_n 0 bench_load
 
 .save i(vsense_ip) i(vsense_in) i(vsense_qp) i(vsense_qn)
 
