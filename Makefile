@@ -7,14 +7,15 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+EXTRACTED := build/pex/switch_core.spice
 
 .PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop
 
-mixer:
+mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
 # any bench at one corner: make sim BENCH=loop CORNER=ss_hot
-sim:
+sim: $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: unit signoff
@@ -23,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
-signoff:
+signoff: $(EXTRACTED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -33,7 +34,7 @@ clean:
 	rm -rf build
 
 # datasheet curves, from fresh mixer and loop runs at tt (needs matplotlib)
-plots:
+plots: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc
 
@@ -43,13 +44,17 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/switch_core.tcl </dev/null
 	$(PYTHON) layout/merge_fingers.py build/pex/switch_core.magic.spice circuits/switch_core.spice switch_core build/pex/switch_core.spice
 
+# the benches simulate the extracted core, so a clean clone draws it first
+$(EXTRACTED): layout/switch_core.tcl layout/merge_fingers.py circuits/switch_core.spice
+	$(MAKE) layout
+
 # layout picture for the documents (the kit's Python with the klayout module)
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/gds/switch_core.gds doc/switch_core_layout.png
 
 # two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
 # (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log
-twotone:
+twotone: $(EXTRACTED)
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
 	for corner in $$corners; do \
 		signoff sim $(CONFIG) twotone --corner $$corner --samples 0 -j 1 --out build/twotone_$$corner \
@@ -59,7 +64,7 @@ twotone:
 	$(PYTHON) benches/corners.py twotone build $$corners && exit $$status
 
 # gain at LO + 1 MHz against the mixer bench's LO + 20 MHz, the four corners side by side on one core each
-droop:
+droop: $(EXTRACTED)
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
 	for corner in $$corners; do \
 		signoff sim $(CONFIG) mixer droop --corner $$corner --samples 0 -j 1 --out build/droop_$$corner \
