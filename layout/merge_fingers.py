@@ -134,9 +134,9 @@ def write(cell, ports, merged, capacitors):
         for key in ("ad", "as", "pd", "ps"):
             suffix, factor = units[key]
             words.append(f"{key}={values[key] * factor:.6g}{suffix}")
+        # pre_layout stays at the kit's 1. Magic extracts the wiring but no gate-to-contact
+        # coupling inside a device, and the model's pre-layout overlap stands for that.
         words += [f"{key}={value:.6g}" for key, value in values.items() if key not in units]
-        # The extraction holds the contacts and overlaps that the model adds before layout.
-        words.append("pre_layout=0")
         lines.append(" ".join(words))
     for number_, (first, second, farads) in enumerate(capacitors):
         if first != second and farads > 0:

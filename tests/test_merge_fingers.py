@@ -57,7 +57,8 @@ def test_fingers_merge_with_junctions_by_net(tmp_path):
     assert float(values["as"][:-1]) == pytest.approx(3.04)
     assert float(values["pd"][:-1]) == pytest.approx(26.68)
     assert float(values["ps"][:-1]) == pytest.approx(16.76)
-    assert values["pre_layout"] == "0"
+    # the kit's pre-layout gate overlap stays, since Magic extracts no gate-to-contact coupling
+    assert "pre_layout" not in values
 
 
 def test_other_gate_or_length_stays_apart(tmp_path):
