@@ -21,8 +21,9 @@ an OTA of about 1 mA a side.
 ```
 
 This is a first cut. Every block is transistors and the whole mixer meets its transistor rows at
-all four corners on the schematic. The switch core is not drawn yet, and the model, the control
-logic and its flow are not built (see `signoff/pending`).
+all four corners on the schematic. The switch core is drawn and the benches simulate its
+extraction, while the TIAs, CC and the bias are still schematics. The model, the control logic
+and its flow are not built (see `signoff/pending`).
 
 ## Results
 
@@ -68,8 +69,9 @@ the IF.
 
 ## Using it
 
-Two tools are required besides ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`:
-Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command.
+Three tools are required besides ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`:
+Python 3 with the packages in `requirements.txt`, Magic with the kit's tech files, and `signoff`,
+the project's sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure
 is on the pending list, which `.ci/run` prints.
 
@@ -80,6 +82,47 @@ make test     # measurement tests, then signoff run signoff/gurquad.toml
 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
+Every bench target first draws and extracts the switch core when the layout script is newer than
+the extraction, and `make layout` does so at any time.
+
+## Switch core layout
+
+![Switch core layout](doc/switch_core_layout.png)
+
+layout/switch_core.tcl draws the core in Magic from the kit's device generators, writes
+build/gds/switch_core.gds and extracts its wiring capacitance. The four switches (8 fingers of
+8/0.13 um each) sit side by side in the bottom row, in the order I+, Q+, I-, Q-, with a dummy of
+two fingers at each end so that the outer switches see the same neighbours as the inner ones. RF
+runs on Metal2 straps over every other diffusion strip and joins Metal3 columns in the gaps
+between switches, and the middle column leaves at the bottom edge as the rf port. Each switch's drain column leaves at the bottom edge as its x_ port. Each
+phase driver is stacked directly above its switch (inverter, NAND pMOS, NAND nMOS), so the four
+gate routes are the same Metal3 column, 7.5 um long, at the same place in each slice. The four
+LO lines run on Metal4 along the top edge, and vss and vdd_lo come in on Metal3 columns at both
+sides. The core measures 30.8 by 39.45 um (1215 um2).
+
+Magic writes every finger as its own transistor. layout/merge_fingers.py merges the parallel
+fingers into one instance each (with the summed junctions), which simulates as fast as the
+schematic. It keeps the kit's pre-layout gate overlap (pre_layout = 1), because the kit's
+Magic extraction rules hold no coupling between a gate and its own contacts. The result, build/pex/switch_core.spice, is what both
+configurations simulate, and the net names g_ip, nand_ip and mid_ip (and those of the other
+phases) are labelled so probes of the schematic's nodes still work.
+
+| Figure (mixer bench, nominal) | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|
+| Gain (dB) | 9.12 | 9.07 to 9.08 | 8.71 | 8.55 | 9.28 | 9.25 |
+| I/Q phase error (deg) | 0.001 | 0.039 | 0.003 | 0.046 | 0.000 | 0.022 |
+| Gate window above turn-on (%) | 26.9 | 26.8 to 27.0 | 24.7 | 23.9 to 24.1 | 26.6 | 26.6 to 26.8 |
+| Worst gate edge (ps) | 28.8 | 31.9 | 36.8 | 42.6 | 21.4 | 23.6 |
+| Phase-driver power (mW) | 3.65 | 4.08 | 2.80 | 3.09 | 4.65 | 5.18 |
+| Supply power (mW) | 13.77 | 14.19 | 11.18 | 11.48 | 16.57 | 17.10 |
+
+These come from `signoff sim signoff/gurquad.toml mixer --samples 0` at each corner, with
+`--schematic` for the schematic columns. The extracted core adds about 0.4 mW at tt and narrows
+the ss_cold window by about 0.7 % of the period. Its nominal I/Q phase error comes from the
+layout itself, since the LO lines and the drivers' taps are not the same for every phase.
+`signoff run signoff/switch_core.toml` checks DRC, LVS and the extraction, and runs the core
+bench (the front with both TIAs, switch currents compared) over five mismatch samples at every
+corner.
 
 ## Cost
 

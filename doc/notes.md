@@ -57,3 +57,7 @@ The stronger NANDs load each LO line with about 90 fF (44 fF with the course siz
 ## IF droop from 1 MHz to 20 MHz near its limit at ss_hot
 
 Two hand runs of the mixer deck with the tone at LO + 1 MHz and a 1 us record (nominal, schematic) read 9.24 dB at tt and 7.94 dB at ss_hot, against 8.66 and 7.02 dB from the bench's 20 MHz tone. The drop from 1 to 20 MHz is 0.58 dB at tt and 0.92 dB at ss_hot, close to the 1 dB that the model's droop row allows. The model will show whether a higher RF CF pole or a smaller Cin is needed at the slow corners.
+
+## Extracted core: pre_layout = 0 read optimistic
+
+The first merged extraction set pre_layout = 0 on every transistor. The mixer at tt then read 2.97 mW of phase-driver power, 23 ps gate edges and a 26.2 % window, against 3.65 mW, 29 ps and 26.9 % on the schematic, although the layout can only add load. The kit's pre-layout model widens the gate overlap to stand for the coupling between a gate and its contacts (a 64/0.13 um switch has 103 fF of gate capacitance when on with it and 71 fF without), and Magic's extraction rules have no such coupling. The merged netlist now leaves pre_layout at the kit's 1, and the same run reads 4.08 mW, 32 ps and 26.8 to 27.0 %.
