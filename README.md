@@ -124,6 +124,14 @@ layout itself, since the LO lines and the drivers' taps are not the same for eve
 bench (the front with both TIAs, switch currents compared) over five mismatch samples at every
 corner.
 
+| Core bench, worst of five samples | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| I/Q phase error of the switch currents (deg, 2.0 max) | 0.98 | 1.10 | 0.96 | 0.68 |
+
+With the extracted core, a local `signoff run signoff/gurquad.toml` read a gain of 8.15 to
+9.29 dB over all corners and samples (lowest at ss_hot) and an I/Q phase error of 1.04 deg at
+worst (ss_hot), which misses the 1 deg stretch row. Every other row that is built was met.
+
 ## Cost
 
 Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one thread at tt.
