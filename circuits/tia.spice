@@ -7,7 +7,7 @@ xnet in_p in_n out_p out_n vss tia_network
 * feedback and input network, apart so the loop bench can break the OTA outputs
 .subckt tia_network in_p in_n out_p out_n vss
 
-* RF 470 ohm, CF 3.8 pF, pole near 90 MHz
+* RF 426 ohm, CF 3.8 pF, pole near 100 MHz
 xrf_p out_p in_n vss tia_rf
 xrf_n out_n in_p vss tia_rf
 xcf_p out_p in_n cap_cmim w=50u l=50u
@@ -20,7 +20,7 @@ xcin_n1 in_n vss cap_cmim w=81u l=81u
 xcin_n2 in_n vss cap_cmim w=81u l=81u
 .ends tia_network
 
-* feedback resistor, 470 ohm, apart so the noise bench reads its value at the corner
+* feedback resistor, 426 ohm, apart so the noise bench reads its value at the corner
 .subckt tia_rf a b vss
-xr a b vss rppd w=4u l=7.1u
+xr a b vss rppd w=4u l=6.3u
 .ends tia_rf
