@@ -6,7 +6,7 @@
 * the three copies need more Newton steps for their operating point at ss_cold
 .options itl1=500
 
-.param rin_low=19
+.param rin_low=15
 
 * I TIA opened between the OTA outputs (y) and the CMFB sense, network and loads (x)
 .subckt opened_tia in_p in_n x_p x_n vcm ib vdd vss drive_vp drive_vn drive_ip drive_in
