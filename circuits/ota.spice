@@ -68,7 +68,7 @@ xcmp pull out_p cap_cmim w=25u l=25u
 xcmn pull out_n cap_cmim w=25u l=25u
 .ends ota_cmfb
 
-* input sinks, 210 uA each, so the inputs sit near 0.2 V with the outputs at 0.3 V
+* input sinks, 0.23 mA each (tt), so the inputs sit near 0.2 V with the outputs at 0.3 V
 .subckt ota_sinks in_p in_n ib vdd vss
 
 * reference leg, 50 uA from the pMOS bias into an nMOS diode
