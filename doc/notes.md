@@ -61,3 +61,11 @@ Two hand runs of the mixer deck with the tone at LO + 1 MHz and a 1 us record (n
 ## Extracted core: pre_layout = 0 read optimistic
 
 The first merged extraction set pre_layout = 0 on every transistor. The mixer at tt then read 2.97 mW of phase-driver power, 23 ps gate edges and a 26.2 % window, against 3.65 mW, 29 ps and 26.9 % on the schematic, although the layout can only add load. The kit's pre-layout model widens the gate overlap to stand for the coupling between a gate and its contacts (a 64/0.13 um switch has 103 fF of gate capacitance when on with it and 71 fF without), and Magic's extraction rules have no such coupling. The merged netlist now leaves pre_layout at the kit's 1, and the same run reads 4.08 mW, 32 ps and 26.8 to 27.0 %.
+
+## OTA: m6 in triode at 85 C set the IIP3
+
+With the input sinks in and nothing else changed, the two-tone run read +2.4 dBm at ss_hot and +6.2 dBm at tt (schematic, nominal). m6 (84/0.5 um) carried 0.71 mA at a saturation voltage of 0.21 V at ss_hot, so each trough of the output swing took it about 40 to 60 mV into triode. Its short channel against the 2 um loads also gave it 1.55 times the current at 85 C that it had at -40 C. The loop gain was not the cause: it was only 1.5 to 2 dB lower at ss_hot than at ss_cold, and the tiatone bench with m6 alone set to -40 C cut the products from 146/267 uV to 9/12 uV. The loads are now 580/2 um, which puts d1 near 0.35 V, and m6 is 170/0.75 um, so its share stays within 0.38 to 0.67 mA over the corners and its saturation voltage near 0.18 V at ss_hot. A wider m6 alone does not work, because at ss_cold a low-current m6 makes expansive products instead. The mend costs 4 to 10 deg of phase margin and about 0.1 dB of NF at ss_hot.
+
+## Option a: pull-downs and RF after the sinks
+
+The sinks draw 0.23 mA from each output through RF, so with the first cut's ratios the output common mode sat 5.3 mV low at tt. m6's share is now cut so that m8 still carries 0.07 to 0.33 mA over the corners and the CMFB balances near vcm. RF is 426 ohm (470 ohm before) to centre the gain crossings, and the loop bench's averaged source now takes ff_cold's Rin of 15 ohm.
