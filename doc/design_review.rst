@@ -140,3 +140,95 @@ Second review
        built.
      - The measurement tests with known errors of either sign (tests/test_measure.py,
        tests/test_mixer.py); rows iq_phase_deg and its stretch rows.
+
+Third review
+------------
+
+The third review worked the landed first cut's hand runs (two tones, IF droop and the crossings)
+against the plan's section on the switches' overdrive. Option a (DC sinks at the TIA inputs) was
+built, so findings 19 to 24, which belong to option b, have no covering part. The figures in the
+last column are from the runs named in the README, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - IIP3 on transistors is +2.3 dBm at ss_cold and +2.8 dBm at ss_hot against the +4 dBm
+       row, and at ss_cold the switches' overdrive sets it.
+     - serious
+     - DC sinks of 0.23 mA at the TIA inputs lower the switches' sources to about 0.2 V. The
+       transistor target is +6 dBm at every corner.
+     - ``make twotone`` at the four corners: +15.9, +8.4, +7.4 and +15.0 dBm (tt, ss_hot,
+       ss_cold, ff_cold). Row iip3_dbm on the model (not built yet, pending).
+   * - 14
+     - The gain at the crossings spans 6.12 to 10.14 dB, wider than the 6 to 10 dB window.
+     - serious
+     - The sinks narrow Rin's spread and RF is 426 ohm. The crossings now read 6.33 to
+       9.68 dB, so the static gain step is not built.
+     - Row crossing_gain_db of signoff/crossings.toml (three crossings, five samples).
+   * - 15
+     - The gain at 20 MHz is 0.92 dB below the gain at 1 MHz at ss_hot.
+     - moderate
+     - Transistor target 0.7 dB at every corner.
+     - ``make droop`` at the four corners (see the README). Row model_if_droop_db on the model
+       (not built yet, pending).
+   * - 16
+     - The NF estimate at the slow crossing and the loop and CMFB margins at the crossings sit
+       near their limits.
+     - moderate
+     - Kept as crossing rows where within 1 dB or 5 deg of a limit.
+     - Rows crossing_nf_ssb_db (12.97 dB) and crossing_loop_pm_deg (56.7 deg at worst). The
+       CMFB margin at the crossings is 63.9 deg or more and has no row.
+   * - 17
+     - The loop bench's averaged source used tt's Rin at every corner, though ff_cold's is
+       lower and raises the loop gain.
+     - moderate
+     - The source takes the lowest Rin of the corners, 15 ohm at ff_cold.
+     - Rows loop_pm_deg and crossing_loop_pm_deg.
+   * - 18
+     - Six decks repeated the same supplies, reference, LO and loads.
+     - moderate
+     - One included file, benches/sources.spice.
+     - Every bench.
+   * - 25
+     - With the sinks on, each output must source the sink current into RF, and a CMFB that
+       is not rebalanced lets the output common mode fall (5.3 mV low at tt).
+     - serious
+     - m6's share of the second-stage current is cut so that the pull-downs still carry 0.07
+       to 0.33 mA and the CMFB balances near vcm.
+     - Rows startup_mv and enable_mv (2.53 mV at worst); the mixer bench's cm_error_mv (6.8 mV
+       at worst, at ff, 85 C, 1.08 V).
+   * - 26
+     - A macromodel with no DC input current keeps the switches' sources at 0.3 V and
+       reproduces the first cut's gain and IIP3.
+     - serious
+     - The model carries the sinks as DC currents and fits the switch conductance with the
+       source at the corner's input level.
+     - Rows model_gain_error_db and iip3_dbm (model not built yet, pending).
+   * - 27
+     - The sinks' noise current is of the order of RF's whatever their sizing, which puts the
+       slow crossing's NF near its limit.
+     - serious
+     - Budgeted as equal to RF's noise, with the slow crossing kept as an NF row.
+     - Rows nf_ssb_db (12.34 dB at ss_hot) and crossing_nf_ssb_db (12.97 dB).
+   * - 28
+     - Folded into the OTA's en, the sinks' noise is scaled by the noise gain, so the estimate
+       reads 1 dB low or 3 dB high.
+     - serious
+     - The noise bench takes en from the OTA without the sinks, adds the sinks' noise current
+       to the RF term and prints it as sink_noise_pa.
+     - Row nf_ssb_db; tests/test_noise.py.
+   * - 29
+     - ss_hot's IIP3 did not rise with the sinks, with ten times ss_cold's third-order
+       products at the same output level.
+     - serious
+     - The cause was m6 in triode at the output troughs at 85 C. Wider loads and a longer,
+       wider m6 keep it saturated (Design notes, "OTA: m6 in triode at 85 C").
+     - ``make twotone`` at ss_hot (+8.4 dBm); the tiatone bench, which reads the OTA's products
+       and m6's saturation margin in seconds.

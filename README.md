@@ -20,35 +20,82 @@ an OTA of about 1 mA a side.
  ibias, en --> bias --> ib_i, ib_q (one 50 uA sink per OTA)     vcm --> both CMFBs
 ```
 
-This is a first cut. Every block is transistors and the whole mixer meets its transistor rows at
-all four corners on the schematic. The switch core is drawn and the benches simulate its
-extraction, while the TIAs, CC and the bias are still schematics. The model, the control logic
-and its flow are not built (see `signoff/pending`).
+Every block is transistors, the switch core is drawn and the benches simulate its extraction,
+while the TIAs, CC and the bias stay schematics. The whole mixer meets its transistor rows at
+all four corners and five mismatch samples with the core extracted. The model, the control
+logic and its flow are not built (see `signoff/pending`).
+
+Each TIA input carries a DC sink of 0.23 mA (tt), so the inputs and the switches' sources sit
+near 0.2 V while the outputs stay at 0.3 V. This gives every switch about 0.1 V more overdrive,
+which lowers Rin and lifts the slow corners' IIP3. RF is 426 ohm.
 
 ## Results
 
-All figures come from the clean-clone CI run of `signoff run signoff/gurquad.toml`, on the
-schematic with no layout extracted. Gate routes and TIA input nodes carry estimated wire loads. Gain and I/Q phase are
-the worst over five fixed-seed mismatch samples at each corner. The noise figure is an estimate
-from .noise and Eq. (10.5), not a periodic noise analysis.
+The row figures come from a local `signoff run signoff/gurquad.toml -j 2` with the core
+extracted (build/pex/switch_core.spice), the OTA and bias on the schematic. Gain and I/Q phase
+are the range or the worst over five fixed-seed mismatch samples at each corner. The noise
+figure is an estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Conversion gain at LO + 20 MHz (dB) | 6.0 to 10.0 | 8.56 to 8.73 | 6.86 to 7.09 | 6.85 to 7.09 | 9.02 to 9.14 |
-| I/Q phase error (deg) | 2.0 max (1.0 stretch) | 0.48 | 0.83 | 0.80 | 0.39 |
-| I/Q gain error (dB, stretch) | 0.1 max | 0.15 | 0.18 | 0.21 | 0.12 |
-| Supply power (mW) | 15 max at tt | 13.62 | | | |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.35 | 12.32 | 10.53 | 8.84 |
-| OTA loop phase margin, worst case (deg) | 55 min | 68.4 | 70.1 | 71.4 | 66.4 |
-| CMFB phase margin, worst loop (deg) | 55 min | 73.4 | 75.4 | 85.2 | 71.8 |
-| Start-up, output error 2 us after the ramp (mV) | 20 max | 1.3 | 1.3 | 4.5 | 1.9 |
-| Enable with supply up, error 2 us after en (mV) | 20 max | 1.3 | 1.3 | 4.5 | 1.9 |
+| Conversion gain at LO + 20 MHz (dB) | 6.0 to 10.0 | 8.36 to 8.44 | 7.59 to 7.69 | 7.89 to 7.99 | 8.40 to 8.47 |
+| I/Q phase error (deg) | 2.0 max (1.0 stretch) | 0.92 | 1.12 | 0.97 | 0.62 |
+| I/Q gain error (dB, stretch) | 0.1 max | 0.058 | 0.080 | 0.048 | 0.053 |
+| Supply power (mW) | 15 max at tt | 14.90 | | | |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.86 | 12.34 | 10.65 | 9.67 |
+| OTA loop phase margin, worst case (deg) | 55 min | 60.2 | 62.7 | 62.2 | 57.2 |
+| CMFB phase margin, worst loop (deg) | 55 min | 71.3 | 75.6 | 79.2 | 66.6 |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
+| Enable with supply up, error 2 us after en (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | IIP3, model (dBm) | +4 min | not built | | | |
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
--40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The I/Q gain error is a stretch
-row and is missed at every corner. Power at typical splits into 9.9 mW for the two OTAs
-and the bias and 3.7 mW for the phase drivers. Curves and block figures are in doc/datasheet.md.
+-40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The 1 deg I/Q phase stretch row
+is missed at ss_hot (sample 4) and the 0.1 dB gain error stretch row is met. Supply power at
+tt is 0.1 mW inside its limit. The loop bench's averaged source takes ff_cold's Rin of 15 ohm at
+every corner, which is pessimistic at the slow corners. Curves and block figures are in
+the datasheet.
+
+### Linearity and IF droop
+
+These are hand runs outside CI, nominal, with the core extracted: `make twotone` (two tones at
+LO + 3 and LO + 5 MHz, -25 dBm each, 1 us window) and `make droop` (the mixer bench's tone
+moved to LO + 1 MHz, against the bench's own LO + 20 MHz run). The design targets are an IIP3
+of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
+
+| Hand run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| IIP3 on transistors (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
+| IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
+| Gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
+
+`make droop` ends with an error although every droop run completes, because `--corner` applies
+every corner to the mixer bench's power row too, and supply power at ff_cold (17.9 mW) is over
+the 15 mW that the specification sets at tt only.
+
+ss_cold's IIP3 is set by the switches and ss_hot's by the OTA's second stage (Design notes,
+"OTA: m6 in triode at 85 C").
+
+### Crossings
+
+The crossings of process, temperature, supply and passives that the four corners miss are a
+configuration of their own, signoff/crossings.toml, which CI runs beside the others. The
+figures below are one local `signoff sim` of each bench at each crossing, nominal, core
+extracted. The cases within 1 dB of a gain or noise limit or 5 deg of a margin are its rows.
+
+| Bench figure | ss, 85 C, 1.08 V, bcs | ff, -40 C, 1.32 V, wcs | ff, 85 C, 1.08 V, bcs | ss, -40 C, 1.08 V, bcs | Limit |
+|---|---|---|---|---|---|
+| Gain at LO + 20 MHz (dB) | 6.33 | 9.68 | 7.20 | 6.47 | 6.0 to 10.0 |
+| NF estimate (dB) | 12.97 | 9.32 | 12.19 | 11.20 | 13.5 max |
+| Loop phase margin (deg) | 56.7 | 58.2 | 57.3 | 57.6 | 55 min |
+| CMFB phase margin (deg) | 69.4 | 69.1 | 63.9 | 75.6 | 55 min |
+| Start-up error (mV) | 0.52 | 0.16 | 6.30 | 2.55 | 20 max |
+| Output common-mode error (mV) | 0.84 | 1.24 | 6.76 | 2.90 | |
+| Rin (ohm) | 36.5 | 15.1 | 27.0 | 34.2 | |
+
+With five mismatch samples, a local `signoff run signoff/crossings.toml -j 3` read a gain of
+6.29 to 6.41 dB at ss, 85 C, bcs, 6.44 to 6.55 dB at ss, -40 C, bcs and 9.67 to 9.73 dB at ff,
+-40 C, wcs, and passed every row. The slow crossings keep about 0.3 dB above the window's floor.
 
 ## Ports
 
@@ -77,11 +124,12 @@ is on the pending list, which `.ci/run` prints.
 
 ```
 make          # mixer bench at tt, prints gain, I/Q errors, power and gate windows
-make test     # measurement tests, then signoff run signoff/gurquad.toml
+make test     # measurement tests, the core's layout, then signoff run of every configuration
 ```
 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
+`make twotone` and `make droop` run the hand runs above at the four corners side by side.
 Every bench target first draws and extracts the switch core when the layout script is newer than
 the extraction, and `make layout` does so at any time.
 
@@ -117,7 +165,8 @@ phases) are labelled so probes of the schematic's nodes still work.
 | Supply power (mW) | 13.77 | 14.19 | 11.18 | 11.48 | 16.57 | 17.10 |
 
 These come from `signoff sim signoff/gurquad.toml mixer --samples 0` at each corner, with
-`--schematic` for the schematic columns. The extracted core adds about 0.4 mW at tt and narrows
+`--schematic` for the schematic columns, run with the OTA of the first cut plus its input sinks,
+before the OTA's pull-downs and second stage were rebalanced. The extracted core adds about 0.4 mW at tt and narrows
 the ss_cold window by about 0.7 % of the period. Its nominal I/Q phase error comes from the
 layout itself, since the LO lines and the drivers' taps are not the same for every phase.
 `signoff run signoff/switch_core.toml` checks DRC, LVS and the extraction, and runs the core
@@ -128,16 +177,13 @@ corner.
 |---|---|---|---|---|
 | I/Q phase error of the switch currents (deg, 2.0 max) | 0.98 | 1.10 | 0.96 | 0.68 |
 
-With the extracted core, a local `signoff run signoff/gurquad.toml` read a gain of 8.15 to
-9.29 dB over all corners and samples (lowest at ss_hot) and an I/Q phase error of 1.04 deg at
-worst (ss_hot), which misses the 1 deg stretch row. Every other row that is built was met.
-
 ## Cost
 
 Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one thread at tt.
-One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most)
-takes about 59 s of CPU at tt. The whole `signoff run` holds 21 mixer runs, 4 noise runs and 16 shorter runs; in CI on a clean clone it took
-4 min 9 s on 8 cores (27.7 min of CPU). The measurement tests take a few seconds.
+One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) with
+the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
+--samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner.
+CI_COST
 
 ## Files
 
@@ -145,6 +191,7 @@ takes about 59 s of CPU at tt. The whole `signoff run` holds 21 mixer runs, 4 no
 |---|---|
 | circuits/ | one block a file: switch_core, ota, bias (leaf cells), tia and gurquad (levels above) |
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
-| signoff/ | the configuration, the locked copy of the limits, and the pending list |
-| tests/ | tests of the measurement code |
+| layout/ | the switch core's Magic script and the finger merge of its extraction |
+| signoff/ | the configurations (gurquad, crossings, switch_core), the locked copies of the limits, and the pending list |
+| tests/ | tests of the measurement and extraction code, and the planted layout fault (tests/faults/) |
 | doc/ | the datasheet with its plots and their generator, the design review table and the design notes |

@@ -4,13 +4,16 @@ Gurquad converts a 2.4 GHz RF input to a low IF in quadrature. The RF current fr
 source passes CC (20 pF) onto the RF node, where four nMOS switches (64/0.13 um each) take
 turns to steer it into the I+, Q+, I- and Q- inputs of two TIAs. Each switch is closed for a
 quarter of the LO period by its own NAND2 and inverter, fed from quadrature 50 % square waves.
-Each TIA holds its inputs at a virtual ground near 0.3 V and turns the commutated current into
-a differential IF voltage across RF (470 ohm rppd) with CF (3.8 pF) in parallel. For a tone
+Each TIA holds its inputs at a virtual ground near 0.2 V, set by a 0.23 mA sink at each input,
+and turns the commutated current into a differential IF voltage across RF (426 ohm rppd) with
+CF (3.8 pF) in parallel. The outputs sit at 0.3 V. For a tone
 above the LO, Q leads I by 90 deg.
 
 The row-by-row results over corners and mismatch are in the README. This page gives the curves
-and the block figures behind them. The tables come from the clean-clone CI run of
-`signoff run signoff/gurquad.toml` on the schematic (estimated wire loads, no layout). The two
+and the block figures behind them. The tables and plots below still come from the first cut (no input sinks, RF 470 ohm, first
+OTA sizes), from the clean-clone CI run of `signoff run signoff/gurquad.toml` on the schematic
+(estimated wire loads, no layout), and have not been redrawn for the present design. The README
+holds the present figures. The two
 plots are generated files, drawn by `make plots` (doc/plots.py) from `signoff sim` runs of the
 mixer and loop benches at tt on the same schematic.
 
