@@ -183,7 +183,9 @@ Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one 
 One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) with
 the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
 --samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner.
-CI_COST
+CI on a clean clone (`.ci/run`, 8 cores) took 11 min 55 s: the measurement tests, the core's
+layout, then `signoff run` of crossings (PASS), gurquad (OPEN, only the pending rows) and
+switch_core (PASS).
 
 ## Files
 
