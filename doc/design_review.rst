@@ -52,7 +52,7 @@ First review
      - At ss_hot a 23 % gate window raises Rin from 45 to 53 ohm and the 20 MHz gain falls to
        5.5 to 6.0 dB.
      - serious
-     - RF about 470 ohm, gain budgeted at 20 MHz, drivers sized for a window of 25 % or more
+     - RF about 470 ohm (426 ohm since the input sinks), gain budgeted at 20 MHz, drivers sized for a window of 25 % or more
        and edges of 45 ps or less at ss_hot.
      - Row gain_db at every corner and sample; gate windows and edges printed by the mixer
        bench.
@@ -126,10 +126,10 @@ Second review
      - The gain spread at the crossings of passives against transistors is wider than the 6 to
        10 dB window, so no single RF value fits both.
      - serious
-     - A static RF trim of about 15 % per step, reviewed with the crossing runs. Not built
-       yet.
-     - The crossing runs of the mixer bench (6.12 and 10.14 dB with RF at 470 ohm); open on
-       the pending list as gain_trim.
+     - A static RF trim of about 15 % per step was planned. The input sinks of the third
+       review narrowed the spread instead, and RF is now 426 ohm, so the trim is not built.
+     - The crossing runs of the mixer bench (6.12 and 10.14 dB with RF at 470 ohm, first
+       cut); now row crossing_gain_db of signoff/crossings.toml (third review, finding 14).
    * - 3
      - A signed phase or gain error passes a limit that has only a maximum (an error of -6 deg
        passes 2 deg), and the largest signed value over the samples hides the worst negative

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import core  # noqa: E402
 import measure  # noqa: E402
+from records import figures, write_record  # noqa: E402
 
 LO = 2.4e9
 IF = 20e6
@@ -32,18 +33,7 @@ def write_run(folder, q_lead_deg=90.0, amplitude_i=400e-6, amplitude_q=400e-6, d
     names = order or core.COLUMNS
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("No. of Data Rows : 52501\n")
-    with open(os.path.join(folder, "core.dat"), "w") as handle:
-        handle.write(" time " + " ".join(core.COLUMNS) + "\n")
-        for row in np.column_stack([time] + [columns[name] for name in names]):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
+    write_record(os.path.join(folder, "core.dat"), core.COLUMNS, time, [columns[name] for name in names], digits=10)
 
 
 @pytest.mark.parametrize("lead, error", [(87.0, 3.0), (93.0, 3.0), (90.5, 0.5)])

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import tiatone  # noqa: E402
+from records import figures, write_record  # noqa: E402
 
 STEP = 0.5e-9
 COLUMNS = list(tiatone.OUTPUTS + tiatone.SATURATION)
@@ -29,20 +30,9 @@ def write_run(folder, tone_mv=105.0, low_uv=20.0, high_uv=50.0, dip_p=0.0, dip_n
     saturation_p[np.argmin(abs(time - 0.8e-6))] += dip_p
     saturation_n[np.argmin(abs(time - 0.9e-6))] += dip_n
     table = dict(zip(COLUMNS, [positive, negative, saturation_p, saturation_n]))
-    with open(os.path.join(folder, "tiatone.dat"), "w") as handle:
-        handle.write(" time " + " ".join(columns) + "\n")
-        for row in np.column_stack([time] + [table[column] for column in columns]):
-            handle.write(" ".join(f"{entry:.12e}" for entry in row) + "\n")
+    write_record(os.path.join(folder, "tiatone.dat"), columns, time, [table[column] for column in columns])
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
-
-
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
 
 
 # known tones and products

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import corners  # noqa: E402
 import measure  # noqa: E402
 import twotone  # noqa: E402
+from records import figures, write_record  # noqa: E402
 
 TONE_DBM = -25.0
 TONE_V = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
@@ -42,22 +43,11 @@ def write_run(folder, in_phase, quadrature, log=None, stop=1.15e-6):
     time = np.arange(90e-9, stop + STEP / 2, STEP)
     i_value, q_value = in_phase(time), quadrature(time)
     columns = [0.3 + i_value / 2, 0.3 - i_value / 2, 0.3 + q_value / 2, 0.3 - q_value / 2]
-    with open(os.path.join(folder, "twotone.dat"), "w") as handle:
-        handle.write(" time " + " ".join(COLUMNS) + "\n")
-        for row in np.column_stack([time] + columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    write_record(os.path.join(folder, "twotone.dat"), COLUMNS, time, columns)
     if log is None:
         log = f"tone_dbm = {TONE_DBM:.9e}\ntone_mv = {1e3 * TONE_V:.10e}\nNo. of Data Rows : {time.size}\n"
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
-
-
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
 
 
 # the source level
