@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -19,6 +19,13 @@ sim: $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: unit signoff
+
+# control logic: Icarus testbenches, and place and route through the stock ORFS flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
 unit:
 	$(PYTHON) -m pytest -q tests
