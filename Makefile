@@ -8,14 +8,15 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
+COSIM := build/gurquad_ctrl_cosim.vvp
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
 # any bench at one corner: make sim BENCH=loop CORNER=ss_hot
-sim: $(EXTRACTED)
+sim: $(EXTRACTED) $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: unit signoff
@@ -27,11 +28,18 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
+# gurquad_ctrl compiled for the enable bench's d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/gurquad_ctrl.sv benches/gurquad_ctrl_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
-signoff: $(EXTRACTED)
+signoff: $(EXTRACTED) $(COSIM)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -24,8 +24,9 @@ module gurquad_ctrl_tb;
         .bias_en(bias_en), .lo_en(lo_en), .ready(ready)
     );
 
-    // the outputs settle 1.5 us after bias_en, well inside the 2 us count
-    mixer_enable_model #(.SettleTime(1500.0)) mixer (
+    // The enable bench has the outputs within 20 mV about 0.15 us after en at its slowest corner
+    // (ss_cold), and the model takes 0.5 us to leave room for the start-up case.
+    mixer_enable_model #(.SettleTime(500.0)) mixer (
         .bias_en(bias_en), .lo_en(lo_en), .settled(settled), .lo_early(lo_early)
     );
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module mixer_enable_model #(
-    parameter realtime SettleTime = 1500.0
+    parameter realtime SettleTime = 500.0
 ) (
     input  logic bias_en,
     input  logic lo_en,
