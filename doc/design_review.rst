@@ -121,7 +121,8 @@ Second review
      - The pull-downs are sized to sink the whole second-stage current at every corner with the
        CMFB amplifier driving them high. A bench parks both TIAs' inputs and outputs at vdd and
        raises en from there.
-     - Row enable_mv at every corner (20 mV, 2 us after en rises).
+     - Rows enable_mv (20 mV when gurquad_ctrl raises ready, 2 us after bias_en) and
+       enable_ready_margin at every corner.
    * - 2
      - The gain spread at the crossings of passives against transistors is wider than the 6 to
        10 dB window, so no single RF value fits both.

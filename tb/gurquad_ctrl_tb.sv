@@ -25,7 +25,7 @@ module gurquad_ctrl_tb;
     );
 
     // The enable bench has the outputs within 20 mV about 0.15 us after en at its slowest corner
-    // (ss_cold), and the model takes 0.5 us to leave room for the start-up case.
+    // (ss_cold), and the model takes 0.5 us, about three times that.
     mixer_enable_model #(.SettleTime(500.0)) mixer (
         .bias_en(bias_en), .lo_en(lo_en), .settled(settled), .lo_early(lo_early)
     );

@@ -22,8 +22,8 @@ an OTA of about 1 mA a side.
 
 Every block is transistors, the switch core is drawn and the benches simulate its extraction,
 while the TIAs, CC and the bias stay schematics. The whole mixer meets its transistor rows at
-all four corners and five mismatch samples with the core extracted. The model, the control
-logic and its flow are not built (see `signoff/pending`).
+all four corners and five mismatch samples with the core extracted. The model is not
+built yet (see `signoff/pending`). The control logic, gurquad_ctrl, drives en and the LO enable.
 
 Each TIA input carries a DC sink of 0.23 mA (tt), so the inputs and the switches' sources sit
 near 0.2 V while the outputs stay at 0.3 V. This gives every switch about 0.1 V more overdrive,
@@ -46,7 +46,8 @@ figure is an estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 | OTA loop phase margin, worst case (deg) | 55 min | 60.2 | 62.7 | 62.2 | 57.2 |
 | CMFB phase margin, worst loop (deg) | 55 min | 71.3 | 75.6 | 79.2 | 66.6 |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
-| Enable with supply up, error 2 us after en (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
+| Enable with supply up, error when gurquad_ctrl raises ready (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
+| Enable, outputs within 20 mV ahead of ready (ns) | 0 min | 1917 | 1903 | 1847 | 1885 |
 | IIP3, model (dBm) | +4 min | not built | | | |
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
@@ -55,6 +56,9 @@ is missed at ss_hot (sample 4) and the 0.1 dB gain error stretch row is met. Sup
 tt is 0.1 mW inside its limit. The loop bench's averaged source takes ff_cold's Rin of 15 ohm at
 every corner, which is pessimistic at the slow corners. Curves and block figures are in
 the datasheet.
+
+The enable rows come from `signoff sim signoff/gurquad.toml enable --samples 0` at each corner,
+with gurquad_ctrl running in Icarus through d_cosim.
 
 ### Linearity and IF droop
 
@@ -114,11 +118,45 @@ With five mismatch samples, a local `signoff run signoff/crossings.toml -j 3` re
 With all four LO inputs low no switch is on. For a tone above the LO, Q leads I by 90 deg at
 the IF.
 
+## Control logic
+
+gurquad_ctrl (rtl/gurquad_ctrl.sv) sequences the enable at 32 MHz. The request passes a two-flop
+synchroniser, bias_en rises on the next edge, and lo_en and ready rise together 64 cycles (2 us)
+later. When the request drops, ready and lo_en clear on the first edge that sees it and bias_en
+one edge after, so the LO stops before the bias. An active-low reset clears every register at
+once. From a request that changes between clock edges, bias_en follows on the third edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 32 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| enable_req | in | enable request from any clock domain |
+| bias_en | out | drives the mixer's en |
+| lo_en | out | lets the LO source run (gated outside the mixer) |
+| ready | out | the IF outputs are valid |
+
+`make logic` runs the self-checking testbench (tb/gurquad_ctrl_tb.sv, around a behavioural model
+of the mixer's enable response) and the reset test in Icarus. `make flow` takes the block
+through the kit's stock ORFS flow in `$FLOW_HOME` (flow/run, working in the run folder) at the
+slow and fast Liberty corners with a 5 % derate. The enable bench runs the same RTL in ngspice.
+
+| Run | Figure |
+|---|---|
+| logic, testbench failures | 0 |
+| logic, unknown outputs after reset | 0 |
+| flow, worst setup slack after routing (slow, fast) | 23.96 ns, 24.42 ns |
+| flow, worst hold slack after routing (slow, fast) | 0.378 ns, 0.099 ns |
+| flow, router violations | 0 |
+
+The flow figures are from `signoff sim signoff/gurquad.toml flow --corner tt`, which took
+57 s of CPU (12 registers, a 100 um core in a 140 um die).
+
 ## Using it
 
 Three tools are required besides ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`:
 Python 3 with the packages in `requirements.txt`, Magic with the kit's tech files, and `signoff`,
-the project's sign-off command.
+the project's sign-off command. The control logic also needs Icarus Verilog (with ngspice's
+ivlng.so for the enable bench), Yosys, OpenROAD and ORFS in `$FLOW_HOME`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure
 is on the pending list, which `.ci/run` prints.
 
@@ -195,5 +233,7 @@ switch_core (PASS).
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
 | layout/ | the switch core's Magic script and the finger merge of its extraction |
 | signoff/ | the configurations (gurquad, crossings, switch_core), the locked copies of the limits, and the pending list |
-| tests/ | tests of the measurement and extraction code, and the planted layout fault (tests/faults/) |
+| rtl/, tb/ | gurquad_ctrl, its testbench with the mixer's enable model, the reset test and tb/run |
+| flow/ | the ORFS configuration, constraints and flow/run |
+| tests/ | tests of the measurement and extraction code, and the planted layout and logic faults (tests/faults/) |
 | doc/ | the datasheet with its plots and their generator, the design review table and the design notes |

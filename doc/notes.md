@@ -69,3 +69,15 @@ With the input sinks in and nothing else changed, the two-tone run read +2.4 dBm
 ## Option a: pull-downs and RF after the sinks
 
 The sinks draw 0.23 mA from each output through RF, so with the first cut's ratios the output common mode sat 5.3 mV low at tt. m6's share is now cut so that m8 still carries 0.07 to 0.33 mA over the corners and the CMFB balances near vcm. RF is 426 ohm (470 ohm before) to centre the gain crossings, and the loop bench's averaged source now takes ff_cold's Rin of 15 ohm.
+
+## Reset test: every output read as unknown
+
+In Icarus 13, `$isunknown` on the concatenation of the three outputs returned true for known zeros, so the first reset test counted 110 unknowns on a clean design. The test now reduces the outputs with XOR and compares the result with 1'bx, which is x exactly when some bit is x or z. A copy with one register left out of the reset reads 1 unknown output.
+
+## Enable bench: gated LO and a floating integrator
+
+Pulse sources for the LO put breakpoints at every LO edge over the whole 2 us count, even while gated off. The LO is now made by behavioural sources from a node that integrates lo_en (1 A a volt into 1 nF, so it counts nanoseconds), and it stands still until lo_en rises. That node alone floated at DC, the operating point failed with a singular matrix and fell back to a transient one, which the post-script refused. A 1 Gohm resistor to ground fixed it. The run stops about 12 ns after ready and takes about 21 s of CPU at tt.
+
+## Flow: slack at each corner
+
+This OpenROAD has no -corner option on report_worst_slack (STA-0562). flow/run reads the routed design with its extracted SPEF and our own constraints, and takes report_checks -scenes CORNER -format slack_only at slow and fast in turn. With a 0.25 ns hold uncertainty the flow also put delay cells between the synchroniser's flops, so the hold uncertainty is 0.1 ns and the setup uncertainty stays at 0.25 ns.
