@@ -80,4 +80,4 @@ Pulse sources for the LO put breakpoints at every LO edge over the whole 2 us co
 
 ## Flow: slack at each corner
 
-This OpenROAD has no -corner option on report_worst_slack (STA-0562). flow/run reads the routed design with its extracted SPEF and our own constraints, and takes report_checks -scenes CORNER -format slack_only at slow and fast in turn. With a 0.25 ns hold uncertainty the flow also put delay cells between the synchroniser's flops, so the hold uncertainty is 0.1 ns and the setup uncertainty stays at 0.25 ns.
+This OpenROAD has no -corner option on report_worst_slack (STA-0562). flow/run reads the routed design with its extracted SPEF and our own constraints, and takes report_checks -scenes CORNER -format slack_only at slow and fast in turn. The hold repair puts a delay cell (sg13g2_dlygate4sd3_1, about 0.23 ns at fast) after each of sync[0], sync[1] and requested, because their flop-to-flop paths are shorter than the fast corner's hold time plus 0.1 ns of uncertainty and 0.1 ns of margin. That takes under 1 % of the synchroniser's 31 ns to resolve.
