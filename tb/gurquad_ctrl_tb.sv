@@ -86,7 +86,7 @@ module gurquad_ctrl_tb;
         expect_outputs(1'b0, 1'b0, 1'b0, {when, ", bias_en cleared"});
     endtask
 
-    // whatever the stimulus
+    // checks that hold under every stimulus
     always @(posedge bias_en) bias_rise_cycle = cycle;
 
     always @(posedge ready) begin
