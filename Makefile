@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop compression
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -72,3 +72,7 @@ droop: $(EXTRACTED)
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) benches/corners.py droop build $$corners && exit $$status
+
+# one tone at LO + 20 MHz stepped from -40 to -3 dBm at tt, input P1dB (about 15 CPU minutes)
+compression: $(EXTRACTED)
+	signoff sim $(CONFIG) compression --corner tt --samples 0 -j 1 --out build/compression
