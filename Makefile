@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop compression
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop compression plots-model
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -33,10 +33,21 @@ pending:
 clean:
 	rm -rf build
 
-# datasheet curves, from fresh mixer and loop runs at tt (needs matplotlib)
+# datasheet curves from fresh mixer and loop runs at tt and the recorded make twotone and
+# make compression runs (needs matplotlib)
 plots: $(EXTRACTED)
-	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
-	$(PYTHON) doc/plots.py build/plots/spec doc
+	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 -j 2 --out build/plots
+	$(PYTHON) doc/plots.py doc \
+		--mixer build/plots/spec/mixer/tt --run "mixer=mixer bench, tt, extracted core (make plots)" \
+		--loop build/plots/spec/loop/tt --run "loop=loop bench, tt, extracted core (make plots)" \
+		--twotone build/twotone_tt/spec/twotone/tt --run "twotone=twotone bench, tt, extracted core (make twotone)" \
+		--compression build/compression/spec/compression/tt \
+		--run "compression=compression bench, tt, extracted core (make compression)"
+
+# gain against IF from the model runs at each corner, with the transistor points of make droop
+plots-model:
+	$(PYTHON) doc/plots.py doc --model "build/model_{corner}/spec/model/{corner}" --droop "build/droop_{corner}" \
+		--run "model=model bench at each corner; points: droop and mixer benches, extracted core (make droop)"
 
 # switch core GDS and its extraction with the fingers merged, which the benches simulate
 layout:
