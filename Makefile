@@ -61,7 +61,7 @@ $(EXTRACTED): layout/switch_core.tcl layout/merge_fingers.py circuits/switch_cor
 
 # layout picture for the documents (the kit's Python with the klayout module)
 layout-png: layout
-	$(PYTHON_EXE) doc/layout_png.py build/gds/switch_core.gds doc/switch_core_layout.png
+	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/switch_core.gds doc/switch_core_layout.png
 
 # two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
 # (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log

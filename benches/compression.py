@@ -13,7 +13,8 @@ SOURCE_RESISTANCE = 50.0
 SETTLE = 55e-9
 SHIFT = 10e-9
 PERIOD_IF = 1.0 / IF
-SETTLED_DB = 0.02
+# The curve falls about 0.7 dB per dB near the point, so 0.05 dB of drift moves it by less than 0.1 dB.
+SETTLED_DB = 0.05
 LEVEL_AGREEMENT_DB = 0.01
 SMALL_SIGNAL_DB = 0.05
 COMPRESSION_DB = 1.0
@@ -35,7 +36,7 @@ def levels_printed(folder):
 
 
 def level_gains(folder, level):
-    """Available power of the source and the gain of I and Q at one level."""
+    """Available power of the source, and the gain of I and Q with its drift over 10 ns, at one level."""
     columns = ["v(rf_src)"] + [column for pair in CHANNELS.values() for column in pair]
     run = measure.read_table(os.path.join(folder, record_name(level)), columns)
     time = run["scale"]
@@ -47,20 +48,18 @@ def level_gains(folder, level):
     if abs(input_dbm - level) > LEVEL_AGREEMENT_DB:
         raise measure.MeasureError(f"the record at {level:g} dBm holds a source of {input_dbm:.3f} dBm")
 
-    gains = {}
+    gains, drifts = {}, {}
     for channel, (positive, negative) in CHANNELS.items():
         value = run[positive] - run[negative]
-        gain = measure.gain_db(measure.tone(time, value, IF, start, stop), source)
+        gains[channel] = measure.gain_db(measure.tone(time, value, IF, start, stop), source)
         early = measure.gain_db(measure.tone(time, value, IF, start - SHIFT, stop - SHIFT), source)
-        if abs(gain - early) > SETTLED_DB:
-            raise measure.MeasureError(
-                f"not settled at {level:g} dBm: {channel} gain moves by {abs(gain - early):.3f} dB in 10 ns")
-        gains[channel] = gain
-    return input_dbm, gains
+        drifts[channel] = abs(gains[channel] - early)
+    return input_dbm, gains, drifts
 
 
 def compression_point(inputs, gains):
-    """Input level at which the gain first falls 1 dB below its small-signal value.
+    """Input level at which the gain first falls 1 dB below its small-signal value, and the index
+    of the first level past it.
 
     The two lowest levels must agree within 0.05 dB, and the lowest sets the small-signal gain.
     The point is interpolated linearly between the levels on either side."""
@@ -75,21 +74,40 @@ def compression_point(inputs, gains):
         if drops[index] >= COMPRESSION_DB:
             low, high = drops[index - 1], drops[index]
             fraction = (COMPRESSION_DB - low) / (high - low)
-            return inputs[index - 1] + fraction * (inputs[index] - inputs[index - 1])
+            return inputs[index - 1] + fraction * (inputs[index] - inputs[index - 1]), index
     raise measure.MeasureError(
         f"the gain falls only {max(drops):.2f} dB up to {inputs[-1]:.1f} dBm, short of 1 dB")
 
 
-def main(folder):
-    measure.check_operating_point(folder)
-    inputs, gains = [], {channel: [] for channel in CHANNELS}
+def check_settled(inputs, drifts, last):
+    """Every level up to the first one past the point must have settled; deeper ones only draw the curve."""
+    for index in range(last + 1):
+        if drifts[index] > SETTLED_DB:
+            raise measure.MeasureError(
+                f"not settled at {inputs[index]:.1f} dBm: the gain moves by {drifts[index]:.3f} dB in 10 ns")
+
+
+def curve(folder):
+    """Input levels, and the gains and drifts of I and Q at each."""
+    inputs = []
+    gains = {channel: [] for channel in CHANNELS}
+    drifts = {channel: [] for channel in CHANNELS}
     for level in levels_printed(folder):
-        input_dbm, level_gain = level_gains(folder, level)
+        input_dbm, level_gain, level_drift = level_gains(folder, level)
         inputs.append(input_dbm)
         for channel in CHANNELS:
             gains[channel].append(level_gain[channel])
+            drifts[channel].append(level_drift[channel])
+    return inputs, gains, drifts
 
-    points = {channel: compression_point(inputs, gains[channel]) for channel in CHANNELS}
+
+def main(folder):
+    measure.check_operating_point(folder)
+    inputs, gains, drifts = curve(folder)
+    points = {}
+    for channel in CHANNELS:
+        points[channel], last = compression_point(inputs, gains[channel])
+        check_settled(inputs, drifts[channel], last)
 
     for index, input_dbm in enumerate(inputs):
         measure.figure("input_dbm", input_dbm)

@@ -109,13 +109,8 @@ def twotone_spectrum(folder, output, run):
 
 
 def compression_curve(folder, output, run):
-    inputs, gains = [], {channel: [] for channel in compression.CHANNELS}
-    for level in compression.levels_printed(folder):
-        input_dbm, level_gain = compression.level_gains(folder, level)
-        inputs.append(input_dbm)
-        for channel in compression.CHANNELS:
-            gains[channel].append(level_gain[channel])
-    point = min(compression.compression_point(inputs, gains[channel]) for channel in compression.CHANNELS)
+    inputs, gains, _ = compression.curve(folder)
+    point = min(compression.compression_point(inputs, gains[channel])[0] for channel in compression.CHANNELS)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.0))
     for channel, values in gains.items():

@@ -77,8 +77,10 @@ def test_gain_and_input_per_level(tmp_path, capsys):
 
 
 def test_interpolation_between_levels():
-    assert compression.compression_point([-40, -30, -20, -10], [8.0, 8.0, 7.5, 6.5]) == pytest.approx(-15.0)
-    assert compression.compression_point([-40, -30, -20, -10], [8.0, 8.02, 7.0, 6.0]) == pytest.approx(-20.0)
+    point, last = compression.compression_point([-40, -30, -20, -10], [8.0, 8.0, 7.5, 6.5])
+    assert (point, last) == (pytest.approx(-15.0), 3)
+    point, last = compression.compression_point([-40, -30, -20, -10], [8.0, 8.02, 7.0, 6.0])
+    assert (point, last) == (pytest.approx(-20.0), 2)
 
 
 @pytest.mark.parametrize("knee_i, knee_q", [(-5.0, -8.0), (-8.0, -5.0)])
@@ -114,6 +116,13 @@ def test_unsettled_level_fails(tmp_path):
     write_level(tmp_path, -10, KNEE_DBM, KNEE_DBM, decay=40e-9)
     with pytest.raises(measure.MeasureError, match="not settled"):
         compression.main(str(tmp_path))
+
+
+def test_unsettled_level_past_the_point_draws_only(tmp_path, capsys):
+    write_run(tmp_path)
+    write_level(tmp_path, -6, KNEE_DBM, KNEE_DBM, decay=40e-9)
+    compression.main(str(tmp_path))
+    assert figures(capsys.readouterr().out)["p1db_dbm"] == pytest.approx(true_point(KNEE_DBM), abs=0.15)
 
 
 def test_missing_level_record_fails(tmp_path):
