@@ -59,8 +59,9 @@ the datasheet.
 ### Linearity and IF droop
 
 These are hand runs outside CI, nominal, with the core extracted: `make twotone` (two tones at
-LO + 3 and LO + 5 MHz, -25 dBm each, 1 us window) and `make droop` (the mixer bench's tone
-moved to LO + 1 MHz, against the bench's own LO + 20 MHz run). The design targets are an IIP3
+LO + 3 and LO + 5 MHz, -25 dBm each, 1 us window), `make droop` (the mixer bench's tone
+moved to LO + 1 MHz, against the bench's own LO + 20 MHz run) and `make compression` (the mixer
+bench's tone stepped from -40 to -3 dBm at tt). The design targets are an IIP3
 of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
 
 | Hand run | tt | ss_hot | ss_cold | ff_cold |
@@ -68,6 +69,7 @@ of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
 | IIP3 on transistors (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
 | IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
 | Gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
+| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | | | |
 
 `make droop` ends with an error although every droop run completes, because `--corner` applies
 every corner to the mixer bench's power row too, and supply power at ff_cold (17.9 mW) is over
@@ -129,7 +131,8 @@ make test     # measurement tests, the core's layout, then signoff run of every 
 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
-`make twotone` and `make droop` run the hand runs above at the four corners side by side.
+`make twotone` and `make droop` run the hand runs above at the four corners side by side, and
+`make compression` runs at tt alone.
 Every bench target first draws and extracts the switch core when the layout script is newer than
 the extraction, and `make layout` does so at any time.
 
@@ -182,7 +185,8 @@ corner.
 Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one thread at tt.
 One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) with
 the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
---samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner.
+--samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner, and the compression run
+about 12 CPU minutes at tt.
 CI on a clean clone (`.ci/run`, 8 cores) took 11 min 55 s: the measurement tests, the core's
 layout, then `signoff run` of crossings (PASS), gurquad (OPEN, only the pending rows) and
 switch_core (PASS).
@@ -195,5 +199,5 @@ switch_core (PASS).
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
 | layout/ | the switch core's Magic script and the finger merge of its extraction |
 | signoff/ | the configurations (gurquad, crossings, switch_core), the locked copies of the limits, and the pending list |
-| tests/ | tests of the measurement and extraction code, and the planted layout fault (tests/faults/) |
+| tests/ | tests of the measurement and extraction code, and the planted layout and OTA faults (tests/faults/) |
 | doc/ | the datasheet with its plots and their generator, the design review table and the design notes |

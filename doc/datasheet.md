@@ -1,82 +1,221 @@
 # Gurquad datasheet
 
-Gurquad converts a 2.4 GHz RF input to a low IF in quadrature. The RF current from a 50 ohm
-source passes CC (20 pF) onto the RF node, where four nMOS switches (64/0.13 um each) take
-turns to steer it into the I+, Q+, I- and Q- inputs of two TIAs. Each switch is closed for a
-quarter of the LO period by its own NAND2 and inverter, fed from quadrature 50 % square waves.
-Each TIA holds its inputs at a virtual ground near 0.2 V, set by a 0.23 mA sink at each input,
-and turns the commutated current into a differential IF voltage across RF (426 ohm rppd) with
-CF (3.8 pF) in parallel. The outputs sit at 0.3 V. For a tone
-above the LO, Q leads I by 90 deg.
+Gurquad is the 2.4 GHz I/Q downconversion mixer of a low-IF receiver, on IHP SG13G2 at 1.2 V. It
+is a 25 % duty-cycle current-mode passive mixer. The RF current from a 50 ohm source passes CC
+(20 pF) onto the RF node, where four nMOS switches (64/0.13 um each) take turns to steer it into
+the I+, Q+, I- and Q- inputs of two TIAs. Each switch is closed for a quarter of the LO period by
+its own NAND2 and inverter, fed from quadrature 50 % square waves, so only one switch conducts at
+a time and I and Q each take the whole RF current.
 
-The row-by-row results over corners and mismatch are in the README. This page gives the curves
-and the block figures behind them. The tables and plots below still come from the first cut (no input sinks, RF 470 ohm, first
-OTA sizes), from the clean-clone CI run of `signoff run signoff/gurquad.toml` on the schematic
-(estimated wire loads, no layout), and have not been redrawn for the present design. The README
-holds the present figures. The two
-plots are generated files, drawn by `make plots` (doc/plots.py) from `signoff sim` runs of the
-mixer and loop benches at tt on the same schematic.
+Each TIA is a fully differential two-stage Miller OTA with a pMOS input pair and RZ compensation,
+with RF (426 ohm rppd) and CF (3.8 pF) from each output to the opposite input and Cin (20 pF) from
+each input to vss. A 0.23 mA sink at each input draws 0.1 V across RF, so the inputs and the
+switches' sources sit near 0.2 V while the outputs stay at 0.3 V. That gives every switch about
+0.1 V more gate overdrive, which lowers the mixer's input resistance and raises its linearity at
+the slow corners. The CMFB acts on output pull-downs and holds the outputs at vcm. An nMOS mirror
+feeds both OTAs from the ibias reference.
+
+Gain is the differential IF amplitude over the open-circuit amplitude of the 50 ohm source, read
+from a tone 20 MHz above the LO. For a tone above the LO, Q leads I by 90 deg at the IF. As an
+example, a -40 dBm tone at 2.42 GHz (6.3 mV open circuit) gives 16.6 mV differential at 20 MHz on
+each of I and Q at tt.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf | in | RF input, AC coupled through CC |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | in | 50 % quadrature LO, rail to rail on vdd_lo, I leading Q |
+| if_i_p, if_i_n, if_q_p, if_q_n | out | IF outputs, common mode 0.3 V |
+| vcm | in | 0.3 V common-mode reference for both CMFBs |
+| ibias | in | 50 uA reference current into the pin |
+| en | in | enable, high to bias both OTAs |
+| vdd | supply | TIAs and bias |
+| vdd_lo | supply | phase drivers |
+| vss | supply | ground |
+
+With all four LO inputs low no switch is on.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max |
+|---|---|---|---|
+| vdd, vdd_lo (V) | 1.08 | 1.20 | 1.32 |
+| Temperature (C) | -40 | 27 | 85 |
+| LO frequency (GHz) | | 2.4 | |
+| LO edges at the source, 10-90 % (ps) | | 30 behind 100 ohm | |
+| RF source impedance (ohm) | | 50 | |
+| ibias (uA) | | 50 | |
+| vcm (V) | | 0.3 | |
+| IF load, each output to vss (pF) | | 1 | |
+| IF load, across each pair (kohm) | | 20 | |
+
+The benches drive the LO, ibias and vcm the same way (vcm behind 10 kohm, en tied to vdd through
+1 kohm). The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
+-40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives).
+
+## Results over the corners
+
+The schematic and extracted-core columns are nominal runs (no mismatch) of the mixer, noise,
+loop, cmfb and startup benches,
+`signoff sim signoff/gurquad.toml BENCH --corner CORNER --samples 0 -j 1`, with `--schematic` for
+the schematic column. In the extracted-core column the switch core is Magic's extraction with its
+fingers merged (`make layout`), and the OTA, bias, CC and TIA networks stay schematics. The
+large-signal rows are hand runs with the extracted core: `make droop`, `make twotone` and
+`make compression`. The model has not been run yet, so its column stays open. The rows under
+mismatch (five fixed-seed samples at each corner) are in the README.
+
+### tt (1.20 V, 27 C)
+
+| Figure | Limit | Schematic | Extracted core | Model |
+|---|---|---|---|---|
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.43 / 8.43 | 8.39 / 8.38 | not yet run |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.78 / 8.77 | not yet run |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.39 | not yet run |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.9 | not yet run |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.4 |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.001 | 0.035 |  |
+| I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.84 | 10.86 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 60.2 | 60.2 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 71.3 | 71.3 |  |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.59 |  |
+| Supply power (mW) | 15 max at tt | 14.48 | 14.90 |  |
+
+### ss_hot (1.08 V, 85 C, wcs passives)
+
+| Figure | Limit | Schematic | Extracted core | Model |
+|---|---|---|---|---|
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.76 / 7.75 | 7.62 / 7.61 | not yet run |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | not yet run |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.65 | not yet run |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +8.4 | not yet run |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.003 | 0.051 |  |
+| I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.006 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 12.25 | 12.34 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 62.7 | 62.7 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 75.6 | 75.6 |  |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 0.52 | 0.52 |  |
+| Supply power (mW) |  | 12.00 | 12.30 |  |
+
+### ss_cold (1.08 V, -40 C, wcs passives)
+
+| Figure | Limit | Schematic | Extracted core | Model |
+|---|---|---|---|---|
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.08 / 8.08 | 7.92 / 7.91 | not yet run |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | not yet run |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.44 | not yet run |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +7.4 | not yet run |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.048 |  |
+| I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.54 | 10.65 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 62.2 | 62.2 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 79.2 | 79.2 |  |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 2.53 | 2.53 |  |
+| Supply power (mW) |  | 11.76 | 12.05 |  |
+
+### ff_cold (1.32 V, -40 C, bcs passives)
+
+| Figure | Limit | Schematic | Extracted core | Model |
+|---|---|---|---|---|
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.44 / 8.44 | 8.42 / 8.41 | not yet run |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | not yet run |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.10 | not yet run |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.0 | not yet run |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.021 |  |
+| I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.004 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 9.66 | 9.67 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 57.2 | 57.2 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 66.6 | 66.6 |  |
+| Start-up, output error 2 us after the ramp (mV) | 20 max | 0.16 | 0.16 |  |
+| Supply power (mW) |  | 17.41 | 17.94 |  |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the noise bench combines Eq. (10.5) of RFIC Design with Open-Source Tools,
+Chapter 10 (Mixers), Section 10.8, with the OTA's .noise density at 1 MHz, the mixer's input
+resistance Rin from a short transient and RF at the corner. The input sinks' noise current is
+added to the RF term. The worst loop case is the one with every switch open at every corner. The
+supply power at ff_cold is over 15 mW, which the specification sets at tt only.
+
+## Block figures
+
+Extracted core, from the same runs.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Gate window above turn-on (% of period) | 26.8 to 27.0 | 25.4 to 25.6 | 23.9 to 24.1 | 26.6 to 26.8 |
+| Worst 10-90 % gate edge (ps) | 31.9 | 46.0 | 42.6 | 23.5 |
+| Switch turn-on voltage (V) | 0.78 | 0.77 | 0.83 | 0.78 |
+| Phase-driver power (mW) | 4.08 | 3.08 | 3.09 | 5.18 |
+| Rin at the RF node (ohm) | 21.4 | 34.4 | 32.1 | 15.1 |
+| RF (ohm) | 426 | 471 | 463 | 383 |
+| OTA input noise at 1 MHz (nV/rtHz) | 1.96 | 2.32 | 1.67 | 1.58 |
+| Input sink noise (pA/rtHz) | 5.72 | 5.63 | 5.41 | 5.76 |
+| OTA loop crossover, highest (MHz) | 58 | 45 | 58 | 75 |
+| Output common-mode error (mV) | 1.2 | 0.9 | 3.0 | 1.0 |
+
+Against the schematic, the extracted core adds 2 to 6 ps to the gate edges and 0.3 to 0.5 mW to
+the phase drivers, and narrows the slow corners' windows by 0.6 to 0.8 % of the period. Its
+nominal I/Q phase error (0.02 to 0.05 deg, against 0.003 deg at most on the schematic) comes from
+the small differences that the layout leaves between the phases.
 
 ## Phase generator and switches
 
-![Switch gates at tt](gate_pulses.png)
+![Switch gates, mixer bench, tt, extracted core](gate_pulses.png)
 
-The plot shows the four switch gates over two LO periods in the nominal mixer run at tt, with
-the switch's turn-on voltage (5 % of its on-conductance with both ends at 0.3 V) dotted. Each
-gate stays above turn-on for about a quarter period, and neighbouring pulses cross near
-turn-on, so two switches conduct together only briefly at each edge.
-
-| Corner | Window above turn-on (% of period) | 10-90 % edge, worst (ps) | Turn-on (V) | Phase-driver power (mW) |
-|---|---|---|---|---|
-| tt | 26.3 to 27.3 | 30.4 | 0.78 | 3.74 |
-| ss_hot | 25.1 to 26.4 | 42.7 | 0.77 | 2.85 |
-| ss_cold | 23.8 to 25.1 | 39.3 | 0.83 | 2.86 |
-| ff_cold | 26.3 to 27.1 | 22.6 | 0.78 | 4.76 |
-
-Ranges span the four gates over the five mismatch samples of each corner (tt includes the
-nominal run). The drivers were sized for a window of at least 25 % at ss_hot. ss_cold has the
-narrowest window, because the switch turns on at a higher gate voltage there. Its gain is still
-6.85 dB at worst.
+Mixer bench at tt with the extracted core (`make plots`). The four switch gates over two LO
+periods, with the switch's turn-on voltage (5 % of its on-conductance with both ends at 0.3 V)
+dotted. Each gate stays above turn-on for about a quarter period, and neighbouring pulses cross
+near turn-on, so two switches conduct together only briefly at each edge.
 
 ## TIA loop
 
-![OTA loop gain at tt](loop_gain.png)
+![OTA loop gain, loop bench, tt, extracted core](loop_gain.png)
 
-The loop gain is read by double injection at the I OTA's outputs, in four cases: all switches
-open, I+ closed onto the source with differential and with common-mode injection, and the
-source averaged over the LO period as a resistor of 8(RS + Rin) between the I inputs (Rin taken
-as 28 ohm at every corner, its value at tt). The plot is at tt.
+Loop bench at tt with the extracted core (`make plots`). The loop gain is read by double injection
+at the I OTA's outputs in four cases: all switches open, I+ closed onto the source with
+differential and with common-mode injection, and the source averaged over the LO period as a
+resistor of 8(RS + Rin) between the I inputs. The averaged case takes ff_cold's Rin of 15 ohm at
+every corner, which is pessimistic at the slow corners.
 
-| Corner | Crossover, open (MHz) | Crossover, averaged source (MHz) | Worst margin (deg) |
-|---|---|---|---|
-| tt | 48.2 | 46.3 | 68.4 |
-| ss_hot | 38.4 | 36.4 | 70.1 |
-| ss_cold | 47.0 | 45.2 | 71.4 |
-| ff_cold | 60.7 | 59.0 | 66.4 |
+## Gain against IF
 
-## Noise estimate
+Not yet run. The curve is the model's gain from 0.1 to 30 MHz at each corner, with the
+transistor gains at 1 MHz and 20 MHz from `make droop` as points. `make plots-model` draws it
+(gain_if.png) once the model bench has run at the four corners.
 
-ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the
-SSB noise figure is an estimate. The noise bench combines Eq. (10.5) of RFIC Design with
-Open-Source Tools, Chapter 10 (Section 10.8), with three quantities simulated at the corner: the
-OTA's differential input noise at 1 MHz (flicker included) from .noise of one TIA loaded as in
-the mixer, with the feedback resistors' own contributions taken out; the mixer's input
-resistance Rin, the real part of V/I at the RF node for the tone at LO + 20 MHz in a short
-transient, in place of the switch resistance; and RF from an AC run of one feedback resistor.
-Circuit noise is taken at the corner's temperature and the source at 290 K.
+## Large-signal behaviour
 
-| Corner | en at 1 MHz (nV/rtHz) | Rin (ohm) | RF (ohm) | SSB NF estimate (dB) |
+| Hand run, extracted core | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tt | 2.00 | 28.6 | 478 | 10.35 |
-| ss_hot | 2.38 | 50.9 | 528 | 12.32 |
-| ss_cold | 1.72 | 51.9 | 520 | 10.53 |
-| ff_cold | 1.60 | 19.0 | 429 | 8.84 |
+| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | not run | not run | not run |
+| IIP3, two tones at LO + 3 and LO + 5 MHz, -25 dBm each (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
+| IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
+| IF droop, gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
 
-Rin at LO + 20 MHz includes the TIA's weaker virtual ground at 20 MHz, so it reads higher than
-at a 1 MHz IF and the estimate errs on the pessimistic side.
+![Gain against input power, compression bench, tt, extracted core](compression.png)
 
-## Power at typical
+Compression bench at tt with the extracted core (`make compression`). The mixer bench's tone at
+LO + 20 MHz is stepped from -40 to -3 dBm of available power, each level a fresh transient with
+55 ns of settling and one IF period of record. The gain stays within 0.02 dB of its small-signal
+value (8.39 dB on I, 8.38 dB on Q) up to -16 dBm and falls steeply after -13 dBm. It is 1 dB down at -10.4 dBm on
+both I and Q, where each output swings about 0.22 V around its 0.3 V common mode.
 
-The whole mixer draws 13.62 mW at tt in the nominal run: 9.88 mW from vdd for the two OTAs and
-the bias (the 50 uA reference included) and 3.74 mW from vdd_lo for the phase drivers.
+![Two-tone output spectrum, twotone bench, tt, extracted core](twotone_spectrum.png)
 
+Twotone bench at tt with the extracted core (`make twotone`). The differential I and Q outputs at
+every 1 MHz over the bench's 1 us window, with the tones at 3 and 5 MHz (-25 dBm each) and the
+third-order products at 1 and 7 MHz. The tones reach -20 dBV (98 mV). Every other bin, the
+products included, stays below -97 dBV, about 77 dB under the tones.
+
+## Switch core layout
+
+![Switch core layout](switch_core_layout.png)
+
+`make layout-png` from Magic's GDS of the core (layout/switch_core.tcl). The four switches sit in
+the bottom row in the order I+, Q+, I-, Q- with a dummy at each end, each phase driver is stacked
+above its switch, and the four LO lines run along the top edge. The core measures 30.8 by
+39.45 um.
