@@ -50,8 +50,8 @@ With all four LO inputs low no switch is on.
 | IF load, each output to vss (pF) | | 1 | |
 | IF load, across each pair (kohm) | | 20 | |
 
-The benches drive the LO, ibias and vcm the same way (vcm behind 10 kohm, en tied to vdd through
-1 kohm). The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
+The benches drive the mixer under these conditions, with vcm behind 10 kohm and en tied to vdd
+through 1 kohm. The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives).
 
 ## Results over the corners
@@ -62,7 +62,7 @@ loop, cmfb and startup benches,
 the schematic column. In the extracted-core column the switch core is Magic's extraction with its
 fingers merged (`make layout`), and the OTA, bias, CC and TIA networks stay schematics. The
 large-signal rows are hand runs with the extracted core: `make droop`, `make twotone` and
-`make compression`. The model has not been run yet, so its column stays open. The rows under
+`make compression`. The model gives the gain, the droop and the IIP3, and has not been run yet. The rows under
 mismatch (five fixed-seed samples at each corner) are in the README.
 
 ### tt (1.20 V, 27 C)
@@ -198,15 +198,17 @@ transistor gains at 1 MHz and 20 MHz from `make droop` as points. `make plots-mo
 
 ![Gain against input power, compression bench, tt, extracted core](compression.png)
 
-Compression bench at tt with the extracted core (`make compression`). The mixer bench's tone at
-LO + 20 MHz is stepped from -40 to -3 dBm of available power, each level a fresh transient with
-55 ns of settling and one IF period of record. The gain stays within 0.02 dB of its small-signal
-value (8.39 dB on I, 8.38 dB on Q) up to -16 dBm and falls steeply after -13 dBm. It is 1 dB down at -10.4 dBm on
-both I and Q, where each output swings about 0.22 V around its 0.3 V common mode.
+Compression bench at tt with the extracted core, run by `make compression` and drawn by
+`make plots`. The mixer bench's tone at LO + 20 MHz is stepped from -40 to -3 dBm of available
+power, each level a fresh transient with 55 ns of settling and one IF period of record. The gain
+stays within 0.02 dB of its small-signal value (8.39 dB on I, 8.38 dB on Q) up to -16 dBm and
+falls steeply above -13 dBm. It is 1 dB down at -10.4 dBm on both I and Q, where each output
+swings about 0.22 V around its 0.3 V common mode.
 
 ![Two-tone output spectrum, twotone bench, tt, extracted core](twotone_spectrum.png)
 
-Twotone bench at tt with the extracted core (`make twotone`). The differential I and Q outputs at
+Twotone bench at tt with the extracted core, run by `make twotone` and drawn by `make plots`. The
+differential I and Q outputs at
 every 1 MHz over the bench's 1 us window, with the tones at 3 and 5 MHz (-25 dBm each) and the
 third-order products at 1 and 7 MHz. The tones reach -20 dBV (98 mV). Every other bin, the
 products included, stays below -97 dBV, about 77 dB under the tones.
