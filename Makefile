@@ -41,7 +41,7 @@ plots: $(EXTRACTED)
 		--mixer build/plots/spec/mixer/tt --run "mixer=mixer bench, tt, extracted core (make plots)" \
 		--loop build/plots/spec/loop/tt --run "loop=loop bench, tt, extracted core (make plots)" \
 		--twotone build/twotone_tt/spec/twotone/tt --run "twotone=twotone bench, tt, extracted core (make twotone)" \
-		--compression build/compression/spec/compression/tt \
+		--compression build/compression_tt/spec/compression/tt \
 		--run "compression=compression bench, tt, extracted core (make compression)"
 
 # gain against IF from the model runs at each corner, with the transistor points of make droop
@@ -84,6 +84,7 @@ droop: $(EXTRACTED)
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) benches/corners.py droop build $$corners && exit $$status
 
-# one tone at LO + 20 MHz stepped from -40 to -3 dBm at tt, input P1dB (about 15 CPU minutes)
+# one tone at LO + 20 MHz stepped from -40 to -3 dBm, input P1dB (about 15 CPU minutes);
+# make compression CORNER=ss_hot for another corner
 compression: $(EXTRACTED)
-	signoff sim $(CONFIG) compression --corner tt --samples 0 -j 1 --out build/compression
+	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 -j 1 --out build/compression_$(CORNER)

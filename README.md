@@ -132,7 +132,7 @@ make test     # measurement tests, the core's layout, then signoff run of every 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
 `make twotone` and `make droop` run the hand runs above at the four corners side by side, and
-`make compression` runs at tt alone.
+`make compression` runs at one corner (tt unless CORNER is given).
 Every bench target first draws and extracts the switch core when the layout script is newer than
 the extraction, and `make layout` does so at any time.
 
@@ -186,7 +186,7 @@ Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one 
 One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) with
 the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
 --samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner, and the compression run
-about 12 CPU minutes at tt.
+about 14 CPU minutes at tt.
 CI on a clean clone (`.ci/run`, 8 cores) took 11 min 55 s: the measurement tests, the core's
 layout, then `signoff run` of crossings (PASS), gurquad (OPEN, only the pending rows) and
 switch_core (PASS).
