@@ -109,8 +109,13 @@ def twotone_spectrum(folder, output, run):
 
 
 def compression_curve(folder, output, run):
-    inputs, gains, _ = compression.curve(folder)
-    point = min(compression.compression_point(inputs, gains[channel])[0] for channel in compression.CHANNELS)
+    inputs, gains, drifts = compression.curve(folder)
+    points = []
+    for channel in compression.CHANNELS:
+        point, last = compression.compression_point(inputs, gains[channel])
+        compression.check_settled(inputs, drifts[channel], last)
+        points.append(point)
+    point = min(points)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.0))
     for channel, values in gains.items():
