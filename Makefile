@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 COSIM := build/gurquad_ctrl_cosim.vvp
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -48,10 +48,21 @@ pending:
 clean:
 	rm -rf build
 
-# datasheet curves, from fresh mixer and loop runs at tt (needs matplotlib)
+# datasheet curves from fresh mixer and loop runs at tt and the recorded make twotone and
+# make compression runs (needs matplotlib)
 plots: $(EXTRACTED)
-	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 --out build/plots
-	$(PYTHON) doc/plots.py build/plots/spec doc
+	signoff sim $(CONFIG) mixer loop --corner tt --samples 0 -j 2 --out build/plots
+	$(PYTHON) doc/plots.py doc \
+		--mixer build/plots/spec/mixer/tt --run "mixer=mixer bench, tt, extracted core (make plots)" \
+		--loop build/plots/spec/loop/tt --run "loop=loop bench, tt, extracted core (make plots)" \
+		--twotone build/twotone_tt/spec/twotone/tt --run "twotone=twotone bench, tt, extracted core (make twotone)" \
+		--compression build/compression_tt/spec/compression/tt \
+		--run "compression=compression bench, tt, extracted core (make compression)"
+
+# gain against IF from the model runs at each corner, with the transistor points of make droop
+plots-model:
+	$(PYTHON) doc/plots.py doc --model "build/model_{corner}/spec/model/{corner}" --droop "build/droop_{corner}" \
+		--run "model=model bench at each corner; points: droop and mixer benches, extracted core (make droop)"
 
 # switch core GDS and its extraction with the fingers merged, which the benches simulate
 layout:
@@ -65,7 +76,7 @@ $(EXTRACTED): layout/switch_core.tcl layout/merge_fingers.py circuits/switch_cor
 
 # layout picture for the documents (the kit's Python with the klayout module)
 layout-png: layout
-	$(PYTHON_EXE) doc/layout_png.py build/gds/switch_core.gds doc/switch_core_layout.png
+	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/switch_core.gds doc/switch_core_layout.png
 
 # two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
 # (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log
@@ -87,3 +98,8 @@ droop: $(EXTRACTED)
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) benches/corners.py droop build $$corners && exit $$status
+
+# one tone at LO + 20 MHz stepped from -40 to -3 dBm, input P1dB (about 15 CPU minutes);
+# make compression CORNER=ss_hot for another corner
+compression: $(EXTRACTED)
+	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 -j 1 --out build/compression_$(CORNER)
