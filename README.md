@@ -61,7 +61,7 @@ the datasheet.
 These are hand runs outside CI, nominal, with the core extracted: `make twotone` (two tones at
 LO + 3 and LO + 5 MHz, -25 dBm each, 1 us window), `make droop` (the mixer bench's tone
 moved to LO + 1 MHz, against the bench's own LO + 20 MHz run) and `make compression` (the mixer
-bench's tone stepped from -40 to -3 dBm at tt). The design targets are an IIP3
+bench's tone stepped from -40 to -3 dBm). The design targets are an IIP3
 of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
 
 | Hand run | tt | ss_hot | ss_cold | ff_cold |
@@ -69,7 +69,7 @@ of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
 | IIP3 on transistors (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
 | IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
 | Gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
-| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | | | |
+| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | not settled | -9.3 | not settled |
 
 `make droop` ends with an error although every droop run completes, because `--corner` applies
 every corner to the mixer bench's power row too, and supply power at ff_cold (17.9 mW) is over

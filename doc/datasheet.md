@@ -90,7 +90,7 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 | Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | not yet run |
 | IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.65 | not yet run |
 | IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +8.4 | not yet run |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.003 | 0.051 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.006 |  |
 | SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 12.25 | 12.34 |  |
@@ -107,7 +107,7 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 | Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | not yet run |
 | IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.44 | not yet run |
 | IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +7.4 | not yet run |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -9.3 |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.048 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
 | SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.54 | 10.65 |  |
@@ -124,7 +124,7 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 | Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | not yet run |
 | IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.10 | not yet run |
 | IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.0 | not yet run |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | not run |  |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.021 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.004 |  |
 | SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 9.66 | 9.67 |  |
@@ -191,7 +191,7 @@ transistor gains at 1 MHz and 20 MHz from `make droop` as points. `make plots-mo
 
 | Hand run, extracted core | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | not run | not run | not run |
+| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | no figure (record not settled) | -9.3 | no figure (record not settled) |
 | IIP3, two tones at LO + 3 and LO + 5 MHz, -25 dBm each (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
 | IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
 | IF droop, gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
@@ -203,7 +203,10 @@ Compression bench at tt with the extracted core, run by `make compression` and d
 power, each level a fresh transient with 55 ns of settling and one IF period of record. The gain
 stays within 0.02 dB of its small-signal value (8.39 dB on I, 8.38 dB on Q) up to -16 dBm and
 falls steeply above -13 dBm. It is 1 dB down at -10.4 dBm on both I and Q, where each output
-swings about 0.22 V around its 0.3 V common mode.
+swings about 0.22 V around its 0.3 V common mode. The same run at ss_cold (`make compression CORNER=ss_cold`) is
+1 dB down at -9.3 dBm. At ss_hot and ff_cold the I gain at -9 dBm, the first level past the
+point, moved by 0.051 and 0.053 dB in 10 ns against the 0.05 dB that the post-script allows, so
+those runs give no figure (their unsettled records read -10.2 and -9.9 dBm).
 
 ![Two-tone output spectrum, twotone bench, tt, extracted core](twotone_spectrum.png)
 

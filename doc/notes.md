@@ -77,3 +77,7 @@ The first `make compression` stopped at -11 dBm, where the I gain moved by 0.022
 ## Start-up bench: errors below 1 mV read as a missing prefix
 
 `signoff sim` left startup_mv "not measured" at tt, ss_hot and ff_cold, because a settle error of 0.59, 0.52 or 0.16 mV looked to it like a figure printed without its unit's prefix. The figure is in mV, so the startup bench now lists settle_error_mv under as_printed, and the row is judged (0.59 mV at tt).
+
+## Compression bench: ss_hot and ff_cold not settled at -9 dBm
+
+`make compression` at ss_hot and ff_cold stopped because the I gain at -9 dBm, the first level past the point, moved by 0.051 and 0.053 dB in 10 ns against the 0.05 dB allowed, so those corners have no P1dB yet (the unsettled records read -10.2 and -9.9 dBm). At tt and ss_cold the drift also grows past the point (0.17 dB at -7 dBm at ss_cold). A longer settling time for every level, with all four corners run again, is the fix still to make.
