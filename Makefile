@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop model
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -24,8 +24,17 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
-signoff: $(EXTRACTED)
+signoff: $(EXTRACTED) model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Verilog-A switch and OTA macromodel for the model bench
+MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 pending:
 	@cat signoff/pending
