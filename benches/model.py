@@ -47,7 +47,7 @@ SETTLED_IIP3_DB = 0.1
 # frequencies the OTA fits use
 GAIN_FIT_TOP = 400e6
 ADMITTANCE_FIT = (1e6, 100e6)
-LIMIT_FIT_SHARE = 0.6
+LIMIT_FIT_SHARE = 0.9
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -230,45 +230,64 @@ def fit_cmfb(frequency, response):
     return gain, bandwidth / (1 + gain)
 
 
-def limited(x, up, down):
+def limited(x, up, down, sharpness=1.0):
+    """The OTA's output limit, as in its Verilog-A: x (tanh(v)/v)^(1/n) with v = |x/swing|^n."""
     x = np.asarray(x, dtype=float)
-    return np.where(x > 0, up * np.tanh(x / up), down * np.tanh(x / down))
+    swing = np.where(x > 0, up, down)
+    v = np.maximum(np.abs(x / swing) ** sharpness, 1e-300)
+    return x * (np.tanh(v) / v) ** (1.0 / sharpness)
 
 
-def fit_limits(differential, outputs_p, outputs_n, gain, cm_gain, share=LIMIT_FIT_SHARE):
-    """Offset and the swings above and below the common mode from the open-loop DC transfer.
+def fit_limits(differential, outputs_p, outputs_n, cm_gain, share=LIMIT_FIT_SHARE):
+    """Offset, the DC gain at the centre, the swings above and below the common mode and the limit's sharpness
+    from the open-loop DC transfer.
 
     The differential output carries the odd part of the two sides, the common mode, reduced
-    by the CMFB, the even part."""
+    by the CMFB, the even part. A plain tanh bends the middle of this OTA's transfer far more
+    than the transistors do, which costs the model several dB of IIP3, so the sharpness is fitted."""
     differential = np.asarray(differential, dtype=float)
     outputs_p = np.asarray(outputs_p, dtype=float)
     outputs_n = np.asarray(outputs_n, dtype=float)
     difference = outputs_p - outputs_n
     common = (outputs_p + outputs_n) / 2
+    if not (np.all(np.isfinite(difference)) and np.all(np.diff(differential) > 0)):
+        raise measure.MeasureError("DC transfer is not a rising sweep of finite values")
     span = min(difference.max(), -difference.min())
     if span <= 0:
         raise measure.MeasureError("DC transfer does not cross zero")
     keep = np.abs(difference) <= share * span
     if keep.sum() < 20:
         raise measure.MeasureError("DC transfer has too few points in its fit range")
-    centre = float(np.interp(0.0, difference, differential)) if np.all(np.diff(difference) > 0) else 0.0
+    if not np.all(np.diff(difference[keep]) > 0):
+        raise measure.MeasureError("DC transfer is not monotonic in its fit range")
+    centre = float(np.interp(0.0, difference[keep], differential[keep]))
     common0 = float(np.interp(centre, differential, common))
+    slope = np.gradient(difference, differential)
+    gain0 = float(np.interp(centre, differential, slope))
+
+    def unpack(parameters):
+        return (parameters[0] * 1e-6, gain0, math.exp(parameters[1]), math.exp(parameters[2]),
+                1.0 + math.exp(parameters[3]))
 
     def residual(parameters):
-        offset, up, down = parameters[0] * 1e-6, math.exp(parameters[1]), math.exp(parameters[2])
+        offset, gain, up, down, sharpness = unpack(parameters)
         half = gain * (differential[keep] - offset) / 2
-        positive, negative = limited(half, up, down), limited(-half, up, down)
+        positive, negative = limited(half, up, down, sharpness), limited(-half, up, down, sharpness)
         model_difference = positive - negative
         model_common = common0 + (positive + negative) / 2 / (1 + cm_gain)
         return np.concatenate([(model_difference - difference[keep]) / span, (model_common - common[keep]) / span])
 
-    start = [centre * 1e6, math.log(span), math.log(span)]
-    result = optimize.least_squares(residual, start)
-    if not result.success:
-        raise measure.MeasureError(f"limit fit failed: {result.message}")
-    offset, up, down = result.x[0] * 1e-6, math.exp(result.x[1]), math.exp(result.x[2])
-    error = float(np.max(np.abs(residual(result.x)[: keep.sum()])))
-    return offset, up, down, error
+    best = None
+    for sharpness in [1.01, 2.0, 4.0]:
+        start = [centre * 1e6, math.log(span / 2), math.log(span / 2), math.log(sharpness - 1.0)]
+        result = optimize.least_squares(residual, start, x_scale=[1e2, 0.1, 0.1, 0.1])
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise measure.MeasureError("limit fit failed")
+    offset, gain, up, down, sharpness = unpack(best.x)
+    error = float(np.max(np.abs(residual(best.x)[: keep.sum()])))
+    return offset, gain, up, down, sharpness, error
 
 
 # gate waveforms
@@ -635,8 +654,8 @@ def main(folder):
     dc_folder = simulate(os.path.join(folder, "ota_dc"), "ota_dc", fill(OTA_DC, 
         input_level=input_level, sweep_low=(ota["offset"] - span) / 2, sweep_high=(ota["offset"] + span) / 2, sweep_step=span / 2000))
     transfer = measure.read_table(os.path.join(dc_folder, "transfer.dat"), ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"])
-    offset, swing_up, swing_down, limit_error = fit_limits(
-        transfer["v(in_p)"] - transfer["v(in_n)"], transfer["v(out_p)"], transfer["v(out_n)"], ota["gain"], ota["cm_gain"])
+    offset, dc_gain, swing_up, swing_down, sharpness, limit_error = fit_limits(
+        transfer["v(in_p)"] - transfer["v(in_n)"], transfer["v(out_p)"], transfer["v(out_n)"], ota["cm_gain"])
 
     # switch: conductance against overdrive with its source at the input level
     sweep_top = max(1.4, vddlo + 0.1)
@@ -660,13 +679,13 @@ def main(folder):
         gates.append(f"vgate_{gate[2:]} {gate} vss {pwl(time, value)}")
 
     # the fitted model
-    switch = {"k": k, "vt": threshold + input_level, "slope": slope}
+    switch = {"k": k, "vt": threshold, "slope": slope}
     # the model's common mode with vcm at zero, so that it settles where the transistors' does
     cm_offset = ota["output_common"] * (1 + ota["cm_gain"]) - ota["cm_gain"] * 0.3
     model_ota = {
         "gain": ota["gain"], "pole1": ota["pole1"], "pole2": ota["pole2"], "pole3": ota["pole3"],
         "zero": ota["zero"], "feedforward": ota["feedforward"],
-        "swing_up": swing_up, "swing_down": swing_down,
+        "swing_up": swing_up, "swing_down": swing_down, "sharpness": sharpness,
         "cm_gain": ota["cm_gain"], "cm_pole": ota["cm_pole"], "cm_offset": cm_offset,
         "cin_cm": max(ota["cin_cm"], 0.0), "cin_dm": max(ota["cin_dm"], 0.0),
         "sink_p": ota["sink_p"], "sink_n": ota["sink_n"],
@@ -730,7 +749,7 @@ def main(folder):
     measure.figure("sink_p_ua", 1e6 * ota["sink_p"])
     measure.figure("sink_n_ua", 1e6 * ota["sink_n"])
     measure.figure("switch_k_ms_per_v", 1e3 * k)
-    measure.figure("switch_vt_v", threshold + input_level)
+    measure.figure("switch_vt_v", threshold)
     measure.figure("switch_slope_mv", 1e3 * slope)
     measure.figure("switch_fit_error_pct", 100 * conductance_error)
     for gate in GATES:
@@ -751,6 +770,8 @@ def main(folder):
     measure.figure("ota_offset_uv", 1e6 * offset)
     measure.figure("swing_up_v", swing_up)
     measure.figure("swing_down_v", swing_down)
+    measure.figure("limit_sharpness", sharpness)
+    measure.figure("ota_dc_gain_db", 20 * math.log10(dc_gain))
     measure.figure("limit_fit_error_pct", 100 * limit_error)
 
 

@@ -22,6 +22,7 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     // swing of each output above and below its common mode before it limits
     parameter real swing_up = 0.5 from (0:inf);
     parameter real swing_down = 0.5 from (0:inf);
+    parameter real sharpness = 1 from [1:inf);
 
     // CMFB loop gain and pole, and the common mode it settles at with vcm at zero
     parameter real cm_gain = 10 from (0:inf);
@@ -38,14 +39,22 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
 
     real half, sense;
 
+    // a tanh limit of adjustable sharpness: x (tanh(v)/v)^(1/n) with v = |x/swing|^n,
+    // which is tanh itself at n = 1 and keeps the middle straighter above it
     analog function real limited;
-        input x, up, down;
-        real x, up, down;
+        input x, up, down, sharpness;
+        real x, up, down, sharpness;
+        real swing, w, v;
         begin
-            if (x > 0)
-                limited = up*tanh(x/up);
-            else
-                limited = down*tanh(x/down);
+            swing = (x > 0) ? up : down;
+            w = x*x/(swing*swing);
+            // pow() is kept away from zero, where its derivative is not finite
+            if (w < 1e-12)
+                limited = x;
+            else begin
+                v = pow(w, sharpness/2);
+                limited = x*pow(tanh(v)/v, 1/sharpness);
+            end
         end
     endfunction
 
@@ -69,7 +78,7 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
 
         // outputs, each limited on its own side of the common mode
         half = V(third, vss)/2;
-        V(out_p, vss) <+ V(common, vss) + limited(half, swing_up, swing_down);
-        V(out_n, vss) <+ V(common, vss) + limited(-half, swing_up, swing_down);
+        V(out_p, vss) <+ V(common, vss) + limited(half, swing_up, swing_down, sharpness);
+        V(out_n, vss) <+ V(common, vss) + limited(-half, swing_up, swing_down, sharpness);
     end
 endmodule
