@@ -330,9 +330,11 @@ def high_level(value):
 
 def pwl(time, value):
     # the period closes on its first value so the repeat is continuous
+    # Times keep 16 digits: rounded to 6, the repeat moves the LO by some 200 Hz, and the tones'
+    # leakage into the IM3 bins then swamps the products.
     value = np.array(value)
     value[-1] = value[0]
-    points = " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, value))
+    points = " ".join(f"{t:.15e} {v:.6f}" for t, v in zip(time, value))
     return f"pwl({points}) r=0"
 
 
@@ -523,7 +525,9 @@ vdd vdd 0 {vdd}
 vddlo vdd_lo 0 {vddlo}
 xreference ibias vcm vdd 0 bench_reference
 ren vdd en 1k
-xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo
+* The model replays its gates, so its LO inputs are held low. A running bench LO would put its
+* edges a rounding error away from the replayed ones and stop the run with a too small timestep.
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo_low
 xdut rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo 0 gurquad_model
 xload_i if_i_p if_i_n 0 bench_load
 xload_q if_q_p if_q_n 0 bench_load

@@ -34,8 +34,8 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     parameter real cin_dm = 0 from [0:inf);
 
     // DC sinks from each input
-    parameter real sink_p = 0 from [0:inf);
-    parameter real sink_n = 0 from [0:inf);
+    parameter real sink_p = 0;
+    parameter real sink_n = 0;
 
     real half, sense;
 
