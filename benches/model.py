@@ -94,9 +94,12 @@ def simulate(folder, name, body, model=False):
         text = handle.read()
     if result.returncode != 0:
         raise measure.MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for marker in ["error", "timestep too small", "singular matrix", "simulation(s) aborted"]:
-        if marker in text.lower():
-            raise measure.MeasureError(f"{name}: '{marker}' in {log}")
+    # A singular matrix that gmin stepping gets past is only a warning; one that stops the
+    # operating point shows as an abort or a fallback to a transient operating point.
+    for line in text.lower().splitlines():
+        for marker in ["error", "timestep too small", "singular matrix", "simulation(s) aborted"]:
+            if marker in line and not (marker == "singular matrix" and line.startswith("warning:")):
+                raise measure.MeasureError(f"{name}: '{marker}' in {log}")
     measure.check_operating_point(folder)
     return folder
 
