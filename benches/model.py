@@ -27,7 +27,9 @@ CHANNELS = [("v(if_i_p)", "v(if_i_n)"), ("v(if_q_p)", "v(if_q_n)")]
 # core transient: LO periods run, and the last two compared
 CORE_PERIODS = 12
 SETTLED_GATE = 2e-3
-GATE_TOLERANCE = 5e-3
+# The gates are replayed as Fourier series: a repeated PWL source puts breakpoints at every
+# corner of every period, which costs steps and at some corners stops the run near 950 ns.
+GATE_HARMONICS = 32
 HIGH_LEVEL_LIMIT = 10e-3
 
 # conductance sweep: rf and the I+ input this far either side of the input level
@@ -309,19 +311,24 @@ def gate_period(time, value, period, periods):
     return last - last[0], last_value
 
 
-def simplify(time, value, tolerance=GATE_TOLERANCE):
-    """Fewest points whose straight segments stay within tolerance of the waveform."""
-    keep = [0]
-    start = 0
-    end = 2
-    while end < len(time):
-        segment = np.interp(time[start:end + 1], [time[start], time[end]], [value[start], value[end]])
-        if np.max(np.abs(segment - value[start:end + 1])) > tolerance:
-            keep.append(end - 1)
-            start = end - 1
-        end += 1
-    keep.append(len(time) - 1)
-    return time[keep], value[keep]
+def harmonics(value, count=GATE_HARMONICS):
+    """Fourier coefficients (mean, cosine, sine) of one period sampled evenly, its last sample
+    closing the period."""
+    samples = np.asarray(value, dtype=float)[:-1]
+    spectrum = np.fft.rfft(samples) / samples.size
+    if count >= spectrum.size:
+        raise measure.MeasureError("too few samples for the gate harmonics")
+    return float(spectrum[0].real), 2 * spectrum[1:count + 1].real, -2 * spectrum[1:count + 1].imag
+
+
+def fourier_source(name, node, value, period):
+    """A behavioural source that repeats one period as its Fourier series."""
+    mean, cosine, sine = harmonics(value)
+    terms = [f"{mean:.9g}"]
+    for order, (a, b) in enumerate(zip(cosine, sine), start=1):
+        phase = f"{2 * math.pi * order / period:.15e}*time"
+        terms.append(f"{a:+.9g}*cos({phase}) {b:+.9g}*sin({phase})")
+    return f"{name} {node} vss v=" + "\n+ ".join(terms)
 
 
 def high_level(value):
@@ -329,16 +336,6 @@ def high_level(value):
     value = np.asarray(value, dtype=float)
     top = value.max() - 0.1 * (value.max() - value.min())
     return float(np.mean(value[value >= top]))
-
-
-def pwl(time, value):
-    # the period closes on its first value so the repeat is continuous
-    # Times keep 16 digits: rounded to 6, the repeat moves the LO by some 200 Hz, and the tones'
-    # leakage into the IM3 bins then swamps the products.
-    value = np.array(value)
-    value[-1] = value[0]
-    points = " ".join(f"{t:.15e} {v:.6f}" for t, v in zip(time, value))
-    return f"pwl({points}) r=0"
 
 
 # records and figures
@@ -682,8 +679,7 @@ def main(folder):
     for gate in GATES:
         time, value = gate_period(core["scale"], core[f"v(xfront.xcore.{gate})"], PERIOD_LO, CORE_PERIODS)
         levels[gate] = high_level(value)
-        time, value = simplify(time, value)
-        gates.append(f"vgate_{gate[2:]} {gate} vss {pwl(time, value)}")
+        gates.append(fourier_source(f"bgate_{gate[2:]}", gate, value, PERIOD_LO))
 
     # the fitted model
     switch = {"k": k, "vt": threshold, "slope": slope}

@@ -174,3 +174,34 @@ def test_committed_record_holds_every_corner():
     root = os.path.join(os.path.dirname(__file__), "..")
     for corner, value in [("tt", 15.9), ("ss_hot", 8.4), ("ss_cold", 7.4), ("ff_cold", 15.0)]:
         assert model.recorded_iip3(os.path.join(root, model.RECORD), corner) == value
+
+
+# gate replay
+
+def test_gate_harmonics_of_a_known_wave():
+    period = 1 / model.LO
+    time = np.linspace(0, period, 401)
+    value = 0.6 + 0.4 * np.cos(2 * np.pi * time / period) - 0.1 * np.sin(6 * np.pi * time / period)
+    mean, cosine, sine = model.harmonics(value)
+    assert mean == pytest.approx(0.6, abs=1e-9)
+    assert cosine[0] == pytest.approx(0.4, abs=1e-9)
+    assert sine[2] == pytest.approx(-0.1, abs=1e-9)
+    assert abs(sine[0]) < 1e-9 and abs(cosine[2]) < 1e-9
+
+
+def test_gate_replay_rebuilds_a_pulse():
+    period = 1 / model.LO
+    time = np.linspace(0, period, 401)
+    edge = 30e-12
+    value = np.clip(np.minimum((time - 0.1 * period) / edge, (0.35 * period - time) / edge), 0, 1) * 1.2
+    mean, cosine, sine = model.harmonics(value)
+    order = np.arange(1, cosine.size + 1)
+    phase = 2 * np.pi * np.outer(time, order) / period
+    rebuilt = mean + (np.cos(phase) * cosine + np.sin(phase) * sine).sum(axis=1)
+    assert model.high_level(rebuilt) == pytest.approx(model.high_level(value), abs=5e-3)
+    assert np.max(np.abs(rebuilt - value)) < 0.05
+
+
+def test_gate_harmonics_need_enough_samples():
+    with pytest.raises(measure.MeasureError):
+        model.harmonics(np.zeros(20))
