@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 COSIM := build/gurquad_ctrl_cosim.vvp
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -68,10 +68,14 @@ plots: $(EXTRACTED)
 		--compression build/compression_tt/spec/compression/tt \
 		--run "compression=compression bench, tt, extracted core (make compression)"
 
-# gain against IF from the model runs at each corner, with the transistor points of make droop
+# model gain from 0.1 to 30 MHz at tt, from the fitted deck of the last signoff run's model bench,
+# about 20 CPU minutes; plots-model adds the transistor points of make droop
+model-if:
+	$(PYTHON) benches/model_if.py build/signoff/gurquad/spec/model/tt build/model_if_tt
+
 plots-model:
-	$(PYTHON) doc/plots.py doc --model "build/model_{corner}/spec/model/{corner}" --droop "build/droop_{corner}" \
-		--run "model=model bench at each corner; points: droop and mixer benches, extracted core (make droop)"
+	$(PYTHON) doc/plots.py doc --model "build/model_if_{corner}" --droop "build/droop_{corner}" --corners tt \
+		--run "model=model, tt, fitted by the model bench (make model-if); points: droop and mixer benches, tt, extracted core (make droop)"
 
 # switch core GDS and its extraction with the fingers merged, which the benches simulate
 layout:

@@ -132,13 +132,14 @@ def compression_curve(folder, output, run):
     save(figure, output, "compression.png", run)
 
 
-def gain_against_if(model_runs, droop_runs, output, run):
-    """The model's gain over IF at each corner, with the transistor gains at 1 and 20 MHz.
+def gain_against_if(model_runs, droop_runs, output, run, corners=CORNERS):
+    """The model's gain over IF at each of the corners, with the transistor gains at 1 and 20 MHz.
 
-    A model run folder holds if_gain.dat, a wrdata table of frequency and gain_db. The transistor
-    points come from make droop, whose runs hold the droop bench (1 MHz) and the mixer bench (20 MHz)."""
+    A model sweep folder holds if_gain.dat (benches/model_if.py), a table of frequency and gain_db.
+    The transistor points come from make droop, whose runs hold the droop bench (1 MHz) and the
+    mixer bench (20 MHz)."""
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    for index, corner in enumerate(CORNERS):
+    for index, corner in enumerate(corners):
         color = f"C{index}"
         sweep = measure.read_table(os.path.join(model_runs.format(corner=corner), "if_gain.dat"), ["gain_db"])
         axes.semilogx(sweep["scale"], sweep["gain_db"], color=color, label=f"{corner}, model")
@@ -165,6 +166,7 @@ def main(argv):
     parser.add_argument("--compression", help="run folder of the compression bench")
     parser.add_argument("--model", help="model run folder, with {corner} for the corner")
     parser.add_argument("--droop", help="make droop's folder for a corner, with {corner}")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the model sweep, comma separated")
     parser.add_argument("--run", action="append", default=[], metavar="NAME=TEXT",
                         help="the run named under a plot, e.g. mixer='mixer bench, tt, extracted core'")
     arguments = parser.parse_args(argv)
@@ -184,7 +186,7 @@ def main(argv):
                               names.get("compression", arguments.compression))
         if arguments.model:
             gain_against_if(arguments.model, arguments.droop, arguments.output,
-                            names.get("model", arguments.model))
+                            names.get("model", arguments.model), arguments.corners.split(","))
     except measure.MeasureError as error:
         sys.exit(f"plots: {error}")
 
