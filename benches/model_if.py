@@ -27,7 +27,9 @@ def multitone_deck(deck):
     sources[-1] = sources[-1].replace(f"rf_node{len(OFFSETS)}", "0")
     text, count = re.subn(r"^vrf rf_src 0 sin\(.*\)$", "\n".join(sources), deck, flags=re.M)
     text = text.replace("rrf rf_src rf 50", "rrf rf_node0 rf 50")
-    text, tran = re.subn(r"^tran .*$", f"tran 1p {SETTLE + WINDOW:.4g} {SETTLE - 20e-9:.4g} 2p", text, flags=re.M)
+    # the run goes 10 ns past the window, so the record's last point is never short of it
+    text, tran = re.subn(r"^tran .*$", f"tran 1p {SETTLE + WINDOW + 10e-9:.4g} {SETTLE - 20e-9:.4g} 2p", text,
+                         flags=re.M)
     text, save = re.subn(r"^\.save .*$", ".save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)", text, flags=re.M)
     text, write = re.subn(r"^wrdata .*$", "wrdata model_if.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)",
                           text, flags=re.M)
@@ -36,15 +38,15 @@ def multitone_deck(deck):
     return text
 
 
-def gains(path):
+def gains(path, start=SETTLE):
     """Gain of I and Q at each offset (dB), the differential IF over the open-circuit tone."""
     run = measure.read_table(path, [column for pair in CHANNELS for column in pair])
     result = []
     for offset in OFFSETS:
         row = []
         for positive, negative in CHANNELS:
-            amplitude = abs(measure.tone(run["scale"], run[positive] - run[negative], offset, SETTLE,
-                                         SETTLE + WINDOW))
+            amplitude = abs(measure.tone(run["scale"], run[positive] - run[negative], offset, start,
+                                         start + WINDOW))
             row.append(20 * math.log10(amplitude / TONE))
         result.append(row)
     return np.array(result)
@@ -61,7 +63,10 @@ def main(model_folder, folder):
     with open(os.path.join(folder, "run.log"), "w") as log:
         if subprocess.run(["ngspice", "-b", "model_if.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
             raise measure.MeasureError(f"ngspice failed, see {folder}/run.log")
-    table = gains(os.path.join(folder, "model_if.dat"))
+    report(folder, gains(os.path.join(folder, "model_if.dat")))
+
+
+def report(folder, table):
     with open(os.path.join(folder, "if_gain.dat"), "w") as handle:
         handle.write("frequency gain_db gain_q_db\n")
         for offset, (gain_i, gain_q) in zip(OFFSETS, table):

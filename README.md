@@ -22,8 +22,9 @@ an OTA of about 1 mA a side.
 
 Every block is transistors, the switch core is drawn and the benches simulate its extraction,
 while the TIAs, CC and the bias stay schematics. The whole mixer meets its transistor rows at
-all four corners and five mismatch samples with the core extracted. The model is not
-built yet (see `signoff/pending`). The control logic, gurquad_ctrl, drives en and the LO enable.
+all four corners and five mismatch samples with the core extracted. A Verilog-A model, fitted at
+each corner from block runs, gives the IIP3 and checks the gain and its IF droop. The control
+logic, gurquad_ctrl, drives en and the LO enable.
 
 Each TIA input carries a DC sink of 0.23 mA (tt), so the inputs and the switches' sources sit
 near 0.2 V while the outputs stay at 0.3 V. This gives every switch about 0.1 V more overdrive,
@@ -31,8 +32,10 @@ which lowers Rin and lifts the slow corners' IIP3. RF is 426 ohm.
 
 ## Results
 
-The row figures come from a local `signoff run signoff/gurquad.toml -j 2` with the core
-extracted (build/pex/switch_core.spice), the OTA and bias on the schematic. Gain and I/Q phase
+The transistor rows come from a local `signoff run signoff/gurquad.toml -j 2` with the core
+extracted (build/pex/switch_core.spice), the OTA and bias on the schematic. The model rows and
+the enable rows come from `.ci/run` on a clean clone of the commit that added the model's fault
+(the same design), whose worst transistor figures agree with these to the last digit shown. Gain and I/Q phase
 are the range or the worst over five fixed-seed mismatch samples at each corner. The noise
 figure is an estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 
@@ -48,7 +51,9 @@ figure is an estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | Enable with supply up, error when gurquad_ctrl raises ready (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | Enable, outputs within 20 mV ahead of ready (ns) | 0 min | 1917 | 1903 | 1847 | 1885 |
-| IIP3, model (dBm) | +4 min | not built | | | |
+| IIP3, model (dBm) | +4 min | +12.9 | +6.5 | +7.9 | +22.5 |
+| Model against transistors, gain at LO + 20 MHz (dB) | 0.5 max | 0.25 | 0.40 | 0.32 | 0.16 |
+| Model gain at 20 MHz against 1 MHz (dB) | 1.0 max | 0.21 | 0.35 | 0.19 | 0.02 |
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The 1 deg I/Q phase stretch row
@@ -59,6 +64,43 @@ the datasheet.
 
 The enable rows come from `signoff sim signoff/gurquad.toml enable --samples 0` at each corner,
 with gurquad_ctrl running in Icarus through d_cosim.
+
+### Model
+
+model/switch.va and model/ota.va hold the Verilog-A switch and OTA, which OpenVAF compiles into
+build/model (`make model`). A switch carries G(Vg - Va) - G(Vg - Vb), where G is the integral of
+the conductance k s ln(1 + exp((V - Vt)/s)), so the channel keeps its square term in Vds. The OTA
+model has the differential gain with three poles and two zeros (the dominant pole, RZ's zero, the
+output pole, RZ's pole and the right-half-plane feedforward zero), input capacitance to vss and
+across the inputs, a CMFB loop of its own gain and pole, the input sinks as DC currents and a tanh
+limit of fitted sharpness on each side of vcm. RF, CF, Cin and CC stay the kit's devices.
+
+The model bench (benches/model.py) runs once a corner. It simulates the blocks through the
+corner's netlists: the OTA in its feedback network for the AC fit, the operating point and the
+sinks, its open-loop DC transfer for the limits, one switch's conductance against its gate through
+the core's own ports with its source at the TIA input level, and 12 LO periods of the extracted
+core for the gate waveforms. The gates are replayed in the model as 32-harmonic Fourier series of
+one settled period, and their high level is held to 10 mV of the core's (1.3 mV worst). The
+fitted model then runs at LO + 20 MHz, LO + 1 MHz and with the two tones, and the transistor
+mixer runs at LO + 20 MHz. One bench run took 6.6 to 7.1 CPU minutes (tt, ss_hot, ff_cold,
+timed).
+
+| Model bench (clean-clone CI) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Model gain at LO + 20 MHz (dB) | 8.63 | 8.02 | 8.23 | 8.58 |
+| Transistor gain at LO + 20 MHz (dB) | 8.39 | 7.62 | 7.92 | 8.42 |
+| Model IIP3 (dBm) | +12.9 | +6.5 | +7.9 | +22.5 |
+| Transistor IIP3, make twotone (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
+| Difference (dB) | -3.0 | -1.9 | +0.5 | +7.5 |
+
+The model's IIP3 is more than the allowed 1.5 dB from the transistors' at tt, ss_hot and
+ff_cold, and that stands open in signoff/pending. Three attempts at the OTA's limit are in the
+design notes ("Model IIP3 against the transistor two-tone runs"). The model is pessimistic where
+the OTA's limit bends its transfer (tt, ss_hot) and optimistic at ff_cold, where even a linear
+OTA leaves it 8.9 dB above the transistors, so the transistors' products there come from
+something the model does not hold. The model's own rows hold at every corner, and both the model
+and the transistors put every corner above +4 dBm. `make model-if` reruns the fitted tt model with
+nine small tones from 0.1 to 30 MHz (about 23 CPU minutes) for the datasheet's gain curve.
 
 ### Linearity and IF droop
 
@@ -102,6 +144,18 @@ extracted. The cases within 1 dB of a gain or noise limit or 5 deg of a margin a
 With five mismatch samples, a local `signoff run signoff/crossings.toml -j 3` read a gain of
 6.29 to 6.41 dB at ss, 85 C, bcs, 6.44 to 6.55 dB at ss, -40 C, bcs and 9.67 to 9.73 dB at ff,
 -40 C, wcs, and passed every row. The slow crossings keep about 0.3 dB above the window's floor.
+
+## Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each must fail
+its row at one corner at least.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The switch core's NAND inputs swapped in the layout | tests/faults/swapped_nand_inputs.patch | LVS (switch_core.toml) |
+| RZ left out of the OTA's Miller branches | tests/faults/ota_no_rz.patch | loop_pm_deg, about 6 deg at every corner |
+| RF drawn twice as long (rppd 4/12.6 um) | tests/faults/rf_doubled.patch | iip3_dbm on the model (-6.2 dBm at ss_hot) |
+| ready raised after 32 cycles instead of 64 | tests/faults/short_settle_count.patch | logic_bench |
 
 ## Ports
 
@@ -157,7 +211,7 @@ The flow figures are from `signoff sim signoff/gurquad.toml flow --corner tt`, w
 
 Three tools are required besides ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`:
 Python 3 with the packages in `requirements.txt`, Magic with the kit's tech files, and `signoff`,
-the project's sign-off command. The control logic also needs Icarus Verilog (with ngspice's
+the project's sign-off command. The model needs OpenVAF, and the control logic needs Icarus Verilog (with ngspice's
 ivlng.so for the enable bench), Yosys, OpenROAD and ORFS in `$FLOW_HOME`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure
 is on the pending list, which `.ci/run` prints.
@@ -170,7 +224,8 @@ make test     # measurement tests, the core's layout, then signoff run of every 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
 `make twotone` and `make droop` run the hand runs above at the four corners side by side, and
-`make compression` runs at one corner (tt unless CORNER is given).
+`make compression` runs at one corner (tt unless CORNER is given). `make model-if` sweeps the
+model fitted in the last signoff run over IF at tt, and `make plots-model` draws it.
 Every bench target first draws and extracts the switch core when the layout script is newer than
 the extraction, and `make layout` does so at any time.
 
@@ -225,9 +280,18 @@ One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps step
 the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
 --samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner, and the compression run
 about 14 CPU minutes at tt.
-CI on a clean clone (`.ci/run`, 8 cores) took 11 min 55 s: the measurement tests, the core's
-layout, then `signoff run` of crossings (PASS), gurquad (OPEN, only the pending rows) and
-switch_core (PASS).
+The model bench takes 6.6 to 7.1 CPU minutes a corner, and the flow 57 s.
+CI on a clean clone (`.ci/run`, 8 cores, empty HOME) took 34 min 35 s and 150 CPU minutes: the
+measurement tests (243 passed), the core's layout, then `signoff run` of crossings (PASS),
+gurquad (PASS, 18 rows, with its three planted faults caught in 758 s, most of it the model
+bench rerun at four corners under the RF fault) and switch_core (PASS).
+
+## Release
+
+Every binding row is met. `signoff run --release` was run once for each configuration:
+switch_core and crossings gave SIGNOFF PASS. The model's IIP3 differs from the transistors' by
+more than 1.5 dB at three corners, which is not a row of the locked limits and stays open in
+signoff/pending.
 
 ## Files
 
@@ -236,6 +300,7 @@ switch_core (PASS).
 | circuits/ | one block a file: switch_core, ota, bias (leaf cells), tia and gurquad (levels above) |
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
 | layout/ | the switch core's Magic script and the finger merge of its extraction |
+| model/ | the Verilog-A switch and OTA, the model's netlist around them, and the recorded transistor IIP3 |
 | signoff/ | the configurations (gurquad, crossings, switch_core), the locked copies of the limits, and the pending list |
 | rtl/, tb/ | gurquad_ctrl, its testbench with the mixer's enable model, the reset test and tb/run |
 | flow/ | the ORFS configuration, constraints and flow/run |

@@ -62,17 +62,17 @@ loop, cmfb and startup benches,
 the schematic column. In the extracted-core column the switch core is Magic's extraction with its
 fingers merged (`make layout`), and the OTA, bias, CC and TIA networks stay schematics. The
 large-signal rows are hand runs with the extracted core: `make droop`, `make twotone` and
-`make compression`. The model gives the gain, the droop and the IIP3, and has not been run yet. The rows under
+`make compression`. The model column comes from the model bench in a clean-clone CI run (`.ci/run`), with the model fitted at each corner from block runs that include the extracted core. The rows under
 mismatch (five fixed-seed samples at each corner) are in the README.
 
 ### tt (1.20 V, 27 C)
 
 | Figure | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.43 / 8.43 | 8.39 / 8.38 | not yet run |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.78 / 8.77 | not yet run |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.39 | not yet run |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.9 | not yet run |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.43 / 8.43 | 8.39 / 8.38 | 8.63 / 8.63 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.78 / 8.77 | 8.84 / 8.84 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.39 | 0.21 |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.9 | +12.9 |
 | Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.4 |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.001 | 0.035 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
@@ -86,10 +86,10 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 
 | Figure | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.76 / 7.75 | 7.62 / 7.61 | not yet run |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | not yet run |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.65 | not yet run |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +8.4 | not yet run |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.76 / 7.75 | 7.62 / 7.61 | 8.02 / 8.01 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | 8.37 / 8.36 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.65 | 0.35 |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +8.4 | +6.5 |
 | Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.003 | 0.051 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.006 |  |
@@ -103,10 +103,10 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 
 | Figure | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.08 / 8.08 | 7.92 / 7.91 | not yet run |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | not yet run |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.44 | not yet run |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +7.4 | not yet run |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.08 / 8.08 | 7.92 / 7.91 | 8.23 / 8.23 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | 8.43 / 8.42 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.44 | 0.19 |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +7.4 | +7.9 |
 | Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -9.3 |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.048 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
@@ -120,10 +120,10 @@ mismatch (five fixed-seed samples at each corner) are in the README.
 
 | Figure | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.44 / 8.44 | 8.42 / 8.41 | not yet run |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | not yet run |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.10 | not yet run |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.0 | not yet run |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.44 / 8.44 | 8.42 / 8.41 | 8.58 / 8.58 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | 8.60 / 8.59 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.10 | 0.02 |
+| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.0 | +22.5 |
 | Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.021 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.004 |  |
@@ -183,9 +183,14 @@ every corner, which is pessimistic at the slow corners.
 
 ## Gain against IF
 
-Not yet run. The curve is the model's gain from 0.1 to 30 MHz at each corner, with the
-transistor gains at 1 MHz and 20 MHz from `make droop` as points. `make plots-model` draws it
-(gain_if.png) once the model bench has run at the four corners.
+![Gain against IF, model at tt with transistor points](gain_if.png)
+
+The model fitted at tt by the model bench, rerun by `make model-if` with nine tones of 2 mV from
+LO + 0.1 to LO + 30 MHz at once and read over 10 us (0.29 to 10.29 us of the run), drawn by
+`make plots-model`. The points are the transistors' gains from `make droop` (1 MHz) and the
+mixer bench (20 MHz), extracted core. The model is flat to 2 MHz at 8.84 dB and falls by 0.21 dB
+to 20 MHz and 0.32 dB to 30 MHz. It reads 0.25 dB above the transistors at 20 MHz and 0.06 dB
+above them at 1 MHz, so it shows about half of the transistors' 0.39 dB droop.
 
 ## Large-signal behaviour
 
@@ -215,6 +220,23 @@ differential I and Q outputs at
 every 1 MHz over the bench's 1 us window, with the tones at 3 and 5 MHz (-25 dBm each) and the
 third-order products at 1 and 7 MHz. The tones reach -20 dBV (98 mV). Every other bin, the
 products included, stays below -97 dBV, about 77 dB under the tones.
+
+## Enable sequence
+
+gurquad_ctrl (rtl/gurquad_ctrl.sv, 32 MHz) raises bias_en, which drives en, three clock edges
+after an enable request, and lo_en and ready 64 cycles (2 us) later. A dropped request clears
+ready and lo_en on the next edge and bias_en one edge later. The enable bench runs the RTL in
+Icarus through ngspice's d_cosim with the whole mixer on transistors, the TIA outputs parked at
+vdd before en rises and the LO held until lo_en.
+
+| Enable bench, extracted core | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Output error when ready rises (mV, 20 max) | 0.59 | 0.52 | 2.53 | 0.16 |
+| Outputs within 20 mV ahead of ready (ns, 0 min) | 1917 | 1903 | 1847 | 1885 |
+
+These come from the clean-clone CI run. The block routes through the kit's ORFS flow with
+23.96 ns of setup slack and 0.099 ns of hold slack at worst over the slow and fast corners with a
+5 % derate, and no router violation.
 
 ## Switch core layout
 
