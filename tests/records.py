@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -15,3 +17,15 @@ def figures(text):
         name, value = line.split(" = ")
         result[name] = float(value)
     return result
+
+
+def ip3_amplitude(iip3_dbm):
+    """Open-circuit amplitude of one tone at the intercept."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (iip3_dbm / 10))
+
+
+def cubic(time, iip3_dbm, tone_v, gain, lead_deg=0.0):
+    """IF output of a memoryless cubic with tones at 3 and 5 MHz whose input intercept is iip3_dbm."""
+    shift = math.radians(lead_deg)
+    source = tone_v * (np.cos(2 * math.pi * 3e6 * time + shift) + np.cos(2 * math.pi * 5e6 * time + shift))
+    return gain * (source - 4 / (3 * ip3_amplitude(iip3_dbm) ** 2) * source ** 3)

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
 from records import write_record  # noqa: E402
+import records  # noqa: E402
 
 TONE_V = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (model.TONE_DBM / 10))
 GAIN = 2.6
@@ -72,14 +73,8 @@ def test_cmfb_fit_from_a_single_pole_loop():
 
 # two tones
 
-def ip3_amplitude(iip3_dbm):
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (iip3_dbm / 10))
-
-
 def cubic(time, iip3_dbm, lead_deg=0.0):
-    shift = math.radians(lead_deg)
-    source = TONE_V * (np.cos(2 * math.pi * 3e6 * time + shift) + np.cos(2 * math.pi * 5e6 * time + shift))
-    return GAIN * (source - 4 / (3 * ip3_amplitude(iip3_dbm) ** 2) * source ** 3)
+    return records.cubic(time, iip3_dbm, TONE_V, GAIN, lead_deg)
 
 
 def write_twotone(folder, in_phase, quadrature):

@@ -10,6 +10,7 @@ import corners  # noqa: E402
 import measure  # noqa: E402
 import twotone  # noqa: E402
 from records import figures, write_record  # noqa: E402
+import records  # noqa: E402
 
 TONE_DBM = -25.0
 TONE_V = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
@@ -18,16 +19,8 @@ STEP = 0.1e-9
 COLUMNS = ["v(if_i_p)", "v(if_i_n)", "v(if_q_p)", "v(if_q_n)"]
 
 
-def ip3_amplitude(iip3_dbm):
-    """Open-circuit amplitude of one tone at the intercept."""
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (iip3_dbm / 10))
-
-
 def cubic(time, iip3_dbm, lead_deg=0.0):
-    """IF output of a memoryless cubic whose input intercept is iip3_dbm."""
-    shift = math.radians(lead_deg)
-    source = TONE_V * (np.cos(2 * math.pi * 3e6 * time + shift) + np.cos(2 * math.pi * 5e6 * time + shift))
-    return GAIN * (source - 4 / (3 * ip3_amplitude(iip3_dbm) ** 2) * source ** 3)
+    return records.cubic(time, iip3_dbm, TONE_V, GAIN, lead_deg)
 
 
 def products(time, tone_mv, low_uv, high_uv, lead_deg=0.0):
@@ -78,7 +71,7 @@ def test_cubic_recovers_its_intercept(tmp_path, capsys, iip3_dbm):
     for name in ["iip3_i_dbm", "iip3_q_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"]:
         assert result[name] == pytest.approx(iip3_dbm, abs=0.1)
     # each product of a cubic is GAIN A^3 / A_ip3^2, in uV
-    product = 1e6 * GAIN * TONE_V ** 3 / ip3_amplitude(iip3_dbm) ** 2
+    product = 1e6 * GAIN * TONE_V ** 3 / records.ip3_amplitude(iip3_dbm) ** 2
     assert result["i_im3_1mhz_uv"] == pytest.approx(product, rel=0.01)
     assert result["q_im3_7mhz_uv"] == pytest.approx(product, rel=0.01)
     assert result["i_3mhz_mv"] == pytest.approx(1e3 * GAIN * TONE_V, rel=0.01)
