@@ -288,8 +288,9 @@ bench rerun at four corners under the RF fault) and switch_core (PASS).
 
 ## Release
 
-Every binding row is met. `signoff run --release` was run once for each configuration:
-switch_core and crossings gave SIGNOFF PASS. The model's IIP3 differs from the transistors' by
+Every binding row is met. `signoff run --release` was run once for each configuration, locally
+on the design above: switch_core, crossings and gurquad (18 rows, three faults caught) each gave
+SIGNOFF PASS. The model's IIP3 differs from the transistors' by
 more than 1.5 dB at three corners, which is not a row of the locked limits and stays open in
 signoff/pending.
 
