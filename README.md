@@ -82,7 +82,7 @@ the core's own ports with its source at the TIA input level, and 12 LO periods o
 core for the gate waveforms. The gates are replayed in the model as 32-harmonic Fourier series of
 one settled period, and their high level is held to 10 mV of the core's (1.3 mV worst). The
 fitted model then runs at LO + 20 MHz, LO + 1 MHz and with the two tones, and the transistor
-mixer runs at LO + 20 MHz. One bench run took 6.6 to 7.1 CPU minutes (tt, ss_hot, ff_cold,
+mixer runs at LO + 20 MHz. One bench run took 6.7 to 7.2 CPU minutes, user and system (tt, ss_hot, ff_cold,
 timed).
 
 | Model bench (clean-clone CI) | tt | ss_hot | ss_cold | ff_cold |
@@ -280,7 +280,7 @@ One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps step
 the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
 --samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner, and the compression run
 about 14 CPU minutes at tt.
-The model bench takes 6.6 to 7.1 CPU minutes a corner, and the flow 57 s.
+The model bench takes 6.7 to 7.2 CPU minutes a corner (tt, ss_hot, ff_cold, timed), and the flow 57 s.
 CI on a clean clone (`.ci/run`, 8 cores, empty HOME) took 34 min 35 s and 150 CPU minutes: the
 measurement tests (243 passed), the core's layout, then `signoff run` of crossings (PASS),
 gurquad (PASS, 18 rows, with its three planted faults caught in 758 s, most of it the model

@@ -104,7 +104,7 @@ The replayed gate waveforms were written with six-digit times, which moved the r
 
 ## Model bench: the repeated PWL gates stopped the 1 MHz run
 
-At ff_cold the model's 1 MHz run stopped near 954 ns with "timestep too small" at the OTA model's output, and the planted sinks fault stopped the same way at ss_cold near 953 ns. Both runs stop at the same time whatever the circuit, which points at the wrap of the repeated PWL gate sources. The gates are now replayed as 32-harmonic Fourier series of the core's settled LO period, which have no breakpoints. The run completes at every corner, and the bench takes about 6.6 CPU minutes at tt instead of 9.5.
+At ff_cold the model's 1 MHz run stopped near 954 ns with "timestep too small" at the OTA model's output, and the planted sinks fault stopped the same way at ss_cold near 953 ns. Both runs stop at the same time whatever the circuit, which points at the wrap of the repeated PWL gate sources. The gates are now replayed as 32-harmonic Fourier series of the core's settled LO period, which have no breakpoints. The run completes at every corner, and the bench takes about 6.8 CPU minutes at tt instead of 9.5 (user and system, signoff sim timed).
 
 ## Model IIP3 against the transistor two-tone runs
 
