@@ -1,4 +1,10 @@
 * Gurquad OTA common-mode loops: CMFB broken at the pull-down gates, and both loops at the outputs
+.include circuits/switch_core.spice
+.include circuits/bias.spice
+.include circuits/ota_amplifier.spice
+.include circuits/ota_cmfb.spice
+.include circuits/ota_sinks.spice
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

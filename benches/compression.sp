@@ -1,4 +1,5 @@
 * Gurquad compression bench: tone at LO + 20 MHz stepped from -40 to -3 dBm, 55 ns settling, one IF period each
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

@@ -1,5 +1,8 @@
 * Gurquad core bench: switch currents into the two TIAs, tone at LO + 20 MHz
 .include circuits/tia.spice
+.include circuits/ota_amplifier.spice
+.include circuits/ota_cmfb.spice
+.include circuits/ota_sinks.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
 .include circuits/gurquad.spice

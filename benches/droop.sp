@@ -1,4 +1,5 @@
 * Gurquad droop bench: tone at LO + 1 MHz, 150 ns settling, one IF period
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

@@ -1,4 +1,5 @@
 * Gurquad enable: supply up, both TIAs parked at vdd, gurquad_ctrl raises en, then the LO and ready
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

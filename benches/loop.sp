@@ -1,4 +1,10 @@
 * Gurquad OTA loop gain: Middlebrook double injection at the I OTA outputs
+.include circuits/switch_core.spice
+.include circuits/bias.spice
+.include circuits/ota_amplifier.spice
+.include circuits/ota_cmfb.spice
+.include circuits/ota_sinks.spice
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

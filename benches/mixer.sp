@@ -1,4 +1,5 @@
 * Gurquad mixer bench: tone at LO + 20 MHz, 55 ns settling, one IF period
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

@@ -408,6 +408,7 @@ xbias ibias en ib_i ib_q vdd 0 bias
 """
 
 OTA_AC = """* OTA block run: loop closed through RF at DC only, AC drive at the inputs
+.include circuits/ota.spice
 .include circuits/tia.spice
 .options itl1=500
 """ + SUPPLIES + """
@@ -441,6 +442,7 @@ wrdata cmfb.dat v(out_p) v(out_n)
 """
 
 OTA_DC = """* OTA block run: open-loop DC transfer, inputs held at the TIA's own levels
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include benches/sources.spice
 .options itl1=500
@@ -506,6 +508,7 @@ wrdata core.dat v(xfront.xcore.g_ip) v(xfront.xcore.g_qp) v(xfront.xcore.g_in) v
 """
 
 MODEL_TOP = """.include model/gurquad_model.spice
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include benches/sources.spice
 .model gurquad_switch_fit gurquad_switch @switch@

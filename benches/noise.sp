@@ -1,4 +1,5 @@
 * Gurquad noise bench: OTA input noise at 1 MHz, Rin at the RF tone, RF at the corner
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

@@ -1,4 +1,5 @@
 * Gurquad start-up: supplies, reference and common mode ramp from zero in 10 us, LO stopped
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice

@@ -1,4 +1,5 @@
 * Gurquad TIA two-tone bench: the I TIA alone, differential current tones at 3 and 5 MHz
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include benches/sources.spice
 

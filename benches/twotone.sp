@@ -1,4 +1,5 @@
 * Gurquad two-tone bench: tones at LO + 3 and LO + 5 MHz, 150 ns settling, 1 us window
+.include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
 .include benches/sources.spice
