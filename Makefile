@@ -4,7 +4,9 @@ CONFIG := signoff/gurquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is unset: set it to the folder that holds ihp-sg13g2)
+endif
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice

@@ -6,7 +6,7 @@ import sys
 
 import klayout.lay as lay
 
-LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+LAYERS = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
 def main(argv=None):
@@ -18,12 +18,15 @@ def main(argv=None):
     if not os.path.exists(args.gds):
         print(f"layout_png: {args.gds}: missing", file=sys.stderr)
         return 1
+    if not os.environ.get("PDK_ROOT"):
+        print("layout_png: PDK_ROOT is unset", file=sys.stderr)
+        return 1
 
     view = lay.LayoutView()
     view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.load_layout(args.gds)
-    view.load_layer_props(LAYERS)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYERS))
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
     box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
