@@ -41,8 +41,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each whole; OPEN (exit 0) leaves only what signoff/pending lists
+# The configurations run side by side, each log printed as its run ends. gurquad holds most of
+# the runs and may take every core; the others end early and give theirs back.
+CORES ?= $(shell nproc)
+
 signoff: $(EXTRACTED) $(COSIM) model
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		case $$name in gurquad) cores=$(CORES);; crossings) cores=4;; *) cores=2;; esac; \
+		signoff run -j $$cores $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; for run in $$runs; do \
+		wait $${run%%:*} || status=1; echo "== signoff run $${run#*:}"; cat build/logs/signoff_$${run#*:}.log; \
+	done; exit $$status
 
 # Verilog-A switch and OTA macromodel for the model bench
 MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
