@@ -93,26 +93,44 @@ proc device {type w l nf gate cx bottom {viagate 100}} {
         rect metal2 [lindex $strips 0] [lindex $row 0] [lindex $strips end] [lindex $row 1]
     }
     set parity [expr {$cx > 0.001 && $nf % 2 ? 1 : 0}]
-    return [dict create strips $strips bottom $bottom top $top_edge row $row gate $gate cx $cx parity $parity]
+
+    # the via1 of each gate contact, as an interval along x
+    set vias {}
+    foreach first [lrange $strips 0 end-1] second [lrange $strips 1 end] {
+        set middle [expr {($first + $second) / 2.0}]
+        lappend vias [list [expr {$middle - ($l - 0.22) / 2.0}] [expr {$middle + ($l - 0.22) / 2.0}]]
+    }
+    return [dict create strips $strips bottom $bottom top $top_edge row $row gate $gate cx $cx \
+        parity $parity gate_vias $vias]
 }
 
 # units of one size left to right, centred on the axis
 # Each item is {name nf gate}; the result holds each unit's device with its name.
-proc place {type w l items bottom {viagate 100}} {
+proc place {type w l items bottom {spacing ""}} {
+    if {$spacing eq ""} {set spacing $::gap}
     set pitch [expr {$l + 0.38}]
-    set span [expr {-$::gap}]
+
+    # {space W} leaves W between the end strips of its neighbours
+    set widths {}
     foreach item $items {
-        set span [expr {$span + [lindex $item 1] * $pitch + $::gap}]
+        if {[lindex $item 0] eq "space"} {
+            lappend widths [expr {[lindex $item 1] - 2 * $spacing}]
+        } else {
+            lappend widths [expr {[lindex $item 1] * $pitch}]
+        }
     }
+    set span [expr {[tcl::mathop::+ {*}$widths] + ([llength $items] - 1) * $spacing}]
     set left [expr {-$span / 2.0}]
     set placed {}
-    foreach item $items {
+    foreach item $items width $widths {
         lassign $item name nf gate
-        set cx [expr {$left + $nf * $pitch / 2.0}]
-        set unit [device $type $w $l $nf $gate $cx $bottom [expr {$name eq "dummy" ? 0 : $viagate}]]
-        dict set unit name $name
-        lappend placed $unit
-        set left [expr {$left + $nf * $pitch + $::gap}]
+        if {$name ne "space"} {
+            set cx [expr {$left + $width / 2.0}]
+            set unit [device $type $w $l $nf $gate $cx $bottom [expr {$name eq "dummy" ? 0 : 100}]]
+            dict set unit name $name
+            lappend placed $unit
+        }
+        set left [expr {$left + $width + $spacing}]
     }
     return $placed
 }
@@ -137,6 +155,40 @@ proc strips {placed terminal} {
         }
     }
     return [lsort -real $chosen]
+}
+
+# via1 intervals of some strips, or of the gate contacts of some units
+proc strip_vias {xs} {
+    set vias {}
+    foreach x $xs {lappend vias [list [expr {$x - 0.1}] [expr {$x + 0.1}]]}
+    return $vias
+}
+
+proc gate_vias {placed} {
+    set vias {}
+    foreach unit $placed {lappend vias {*}[dict get $unit gate_vias]}
+    return $vias
+}
+
+# via2 from a Metal2 strap at height y to the riser at x, moved along the strap clear of the
+# via1 intervals on it, with a Metal3 jog back to the riser
+proc land {x y vias} {
+    for {set step 0} {$step < 200} {incr step} {
+        set at [expr {$x + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+        set clear 1
+        foreach interval $vias {
+            lassign $interval low high
+            if {$at > $low - 0.2 && $at < $high + 0.2} {set clear 0; break}
+        }
+        if {$clear} {
+            via via2 $at $y
+            if {abs($at - $x) > 0.001} {
+                horizontal metal3 $y [expr {min($at, $x) - 0.2}] [expr {max($at, $x) + 0.2}] 0.2
+            }
+            return $at
+        }
+    }
+    error "no room for a via2 near ($x, $y)"
 }
 
 # Metal2 strap over the given strips, a via1 on each
@@ -369,6 +421,307 @@ proc draw_cmfb {} {
 }
 
 # ---------------------------------------------------------------------------------------
+# amplifier, bottom to top: the two Miller branches, RZ, m7 in the vdd nwell, m6 and m8 with
+# RA in the middle, the loads, the input pair in its nwell on tail, m5 and mb
+
+# alternating units of a and b, count in all, starting with first
+proc alternate {first count nf gates} {
+    set other [expr {$first eq "a" ? "b" : "a"}]
+    set items {}
+    for {set k 0} {$k < $count} {incr k} {
+        set name [expr {$k % 2 ? $other : $first}]
+        lappend items [list $name $nf [dict get $gates $name]]
+    }
+    return $items
+}
+
+# Miller capacitor branch: eight plates of 28.25 x 25 um, two rows of four outward from the axis
+# The bottom plates share one Metal5 plate and the top plates are joined on TopMetal1.
+proc miller_branch {side} {
+    set rows {13.5 41.0}
+    set columns {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend columns [expr {$side * (18.725 + 30.5 * $k)}]
+    }
+    foreach cy $rows {
+        foreach cx $columns {
+            passive $cx $cy sg13g2::cap_cmim w 28.25 l 25 m 1 nx 1 ny 1 doports 0
+        }
+    }
+    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] 0.4 [expr {max($side * 4.0, $side * 124.95)}] 54.1
+    foreach cy $rows {
+        foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
+            rect metal6 [expr {min($first, $second) + 13.0}] [expr {$cy - 1.0}] [expr {max($first, $second) - 13.0}] [expr {$cy + 1.0}]
+        }
+    }
+    foreach cx $columns {
+        rect metal6 [expr {$cx - 1.0}] 25.0 [expr {$cx + 1.0}] 29.5
+    }
+
+    # top plate out to an island by the axis, where a ladder meets the RZ riser
+    set x [expr {$side * 2.5}]
+    rect metal6 [expr {min($side * 5.5, $side * 1.6)}] 39.4 [expr {max($side * 5.5, $side * 1.6)}] 41.6
+    ladder $x 42.0 3 5 -0.8
+
+    # bottom plate up to the output riser
+    set x [expr {$side * 30.0}]
+    rect metal5 [expr {$x - 0.5}] 54.0 [expr {$x + 0.5}] 56.0
+    ladder $x 56.1 3 4 -0.6
+}
+
+proc draw_amplifier {} {
+    set ports {in_p in_n out_p out_n pull ib vdd vss}
+
+    # risers, left of the axis; the right ones mirror them
+    set za 2.5
+    set d 20.0
+    set out 30.0
+    set pull 43.0
+    set in 45.0
+    set tail 60.0
+    set vss -105.0
+    set vdd -108.0
+    set ib 108.0
+
+    foreach side {-1 1} {miller_branch $side}
+
+    # RZ, each from its first-stage riser to its top-plate riser
+    foreach side {-1 1} {
+        set cx [expr {$side * 22.0}]
+        passive $cx 62.0 sg13g2::rppd w 2 l 9.5 m 1 nx 1 guard 0 bar 0 doports 0
+        rect metal2 [expr {min($cx, $side * ($za - 0.2))}] 56.8 [expr {max($cx, $side * ($za - 0.2))}] 57.2
+        via via2 [expr {$side * $za}] 57.0
+        riser metal3 [expr {$side * $za}] 42.0 57.0
+        rect metal2 [expr {min($cx + $side * 0.93, $side * ($d - 0.3))}] 66.8 [expr {max($cx + $side * 0.93, $side * ($d - 0.3))}] 67.2
+        via via2 [expr {$side * $d}] 67.0
+    }
+
+    # m7a and m7b interdigitated in the vdd nwell, ties above and below and at the ends
+    set m7 [place pmos 20 0.5 [list {dummy 2 bottom} {*}[alternate a 8 17 {a bottom b bottom}] {dummy 2 bottom}] 71.0]
+    rect nwell -67.5 68.8 67.5 92.7
+    tap nsd nsc -66.0 66.0 69.5 69.8
+    tap nsd nsc -66.0 66.0 91.7 92.0
+    rect metal1 [expr {$vdd - 0.4}] 91.65 -65.5 92.05
+    foreach x {-66.5 66.5} {
+        rect nsd [expr {$x - 0.22}] 69.43 [expr {$x + 0.22}] 92.07
+        rect nsc [expr {$x - 0.15}] 69.5 [expr {$x + 0.15}] 92.0
+        rect metal1 [expr {$x - 0.2}] 69.45 [expr {$x + 0.2}] 92.05
+    }
+    set seven [concat [named $m7 a] [named $m7 b]]
+    to_tap [strips $seven source] [lindex $seven 0] 91.7
+    foreach unit [named $m7 dummy] {tie_dummy $unit 91.7}
+    set out_p7 [strips [named $m7 a] drain]
+    set out_n7 [strips [named $m7 b] drain]
+    foreach y {75.0 83.0} {strap $out_p7 $y [expr {$y + 0.6}]}
+    foreach y {79.0 87.0} {strap $out_n7 $y [expr {$y + 0.6}]}
+    set ib7 [gate_line [lrange $m7 1 end-1] "" [expr {$ib + 0.3}]]
+
+    # m6a and m6b interdigitated with RA between the halves, m8a and m8b at the ends
+    # m6a's gates are on top (d1) and m6b's below (d2), so the sources go to the other side.
+    set half_a [alternate a 17 1 {a top b bottom}]
+    set half_b [alternate b 17 1 {a top b bottom}]
+    set m6 [place nmos 10 0.75 [list {dummy 1 top} {*}$half_a {space 13.0} {*}$half_b {dummy 1 top}] 96.2]
+    set edge [lindex [dict get [lindex $m6 end] strips] end]
+    set m8a [device nmos 10 0.5 4 top [expr {-$edge - 2.56}] 96.2]
+    set m8b [device nmos 10 0.5 4 top [expr {$edge + 2.56}] 96.2]
+    # the taps' diffusion keeps clear of RA, their Metal1 runs on over it
+    foreach {y1 y2} {94.3 94.6 107.8 108.1} {
+        foreach {x1 x2} [list [expr {$vss - 0.3}] -3.2 3.2 [expr {-$vss + 0.3}]] {
+            tap psd psc $x1 $x2 $y1 $y2
+        }
+        rect metal1 -3.3 [expr {$y1 - 0.05}] 3.3 [expr {$y2 + 0.05}]
+    }
+    set a6 [named $m6 a]
+    set b6 [named $m6 b]
+    to_tap [strips [concat $a6 [list $m8a $m8b]] source] $m8a 94.6
+    to_tap [strips $b6 source] [lindex $b6 0] 107.8
+    foreach unit [named $m6 dummy] {tie_dummy $unit 94.6}
+    set out_p6 [strips [concat [list $m8a] $a6] drain]
+    set out_n6 [strips [concat $b6 [list $m8b]] drain]
+    strap $out_p6 99.0 99.6
+    strap $out_n6 102.5 103.1
+    set d1_line [gate_line $a6]
+    set d2_line [gate_line $b6]
+
+    # RA pair side by side in one orientation, a plain poly strip each side
+    foreach cx {-1.5 1.5} {
+        passive $cx 101.2 sg13g2::rppd w 2 l 11.5 m 1 nx 1 guard 0 bar 0 doports 0
+    }
+    foreach cx {-4.5 4.5} {
+        rect poly [expr {$cx - 1.0}] 95.45 [expr {$cx + 1.0}] 106.95
+    }
+    rect metal2 -2.43 95.0 2.43 95.4
+    foreach side {-1 1} {
+        rect metal2 [expr {min($side * 2.43, $side * ($d + 0.3))}] 107.0 [expr {max($side * 2.43, $side * ($d + 0.3))}] 107.4
+        via via2 [expr {$side * $d}] 107.2
+    }
+
+    # pull: both pull-down gates to one Metal4 bar
+    rect metal4 [expr {-$pull - 0.5}] 93.3 [expr {$pull + 0.5}] 93.7
+    foreach side {-1 1} unit [list $m8a $m8b] {
+        set x [land [expr {$side * $pull}] [middle [dict get $unit row]] [dict get $unit gate_vias]]
+        riser metal3 [expr {$side * $pull}] 93.5 [middle [dict get $unit row]]
+        via via3 [expr {$side * $pull}] 93.5
+    }
+
+    # loads: two rows of m3 and m4 interdigitated, gates facing on one lg band, sources out to
+    # the substrate taps above and below
+    set l1 [place nmos 10 2 [list {dummy 1 top} {*}[alternate a 30 2 {a top b top}] {dummy 1 top}] 109.0]
+    set l2 [place nmos 10 2 [list {dummy 1 bottom} {*}[alternate a 28 2 {a bottom b bottom}] {dummy 1 bottom}] 120.2]
+    tap psd psc [expr {$vss - 0.3}] [expr {-$vss + 0.3}] 130.9 131.2
+    set loads1 [concat [named $l1 a] [named $l1 b]]
+    set loads2 [concat [named $l2 a] [named $l2 b]]
+    to_tap [strips $loads1 source] [lindex $loads1 0] 108.1
+    to_tap [strips $loads2 source] [lindex $loads2 0] 130.9
+    foreach unit [named $l1 dummy] {tie_dummy $unit 108.1}
+    foreach unit [named $l2 dummy] {tie_dummy $unit 130.9}
+    set d1_loads {}
+    set d2_loads {}
+    foreach row [list $l1 $l2] ys {{111.0 114.0} {127.9 124.9}} {
+        set xs [strips [named $row a] drain]
+        strap $xs [lindex $ys 0] [expr {[lindex $ys 0] + 0.6}]
+        lappend d1_loads [list [expr {[lindex $ys 0] + 0.3}] $xs]
+        set xs [strips [named $row b] drain]
+        strap $xs [lindex $ys 1] [expr {[lindex $ys 1] + 0.6}]
+        lappend d2_loads [list [expr {[lindex $ys 1] + 0.3}] $xs]
+    }
+    set first [lindex [dict get [lindex $l1 1] strips] 0]
+    set lg {119.075 120.125}
+    rect metal2 $first [lindex $lg 0] [expr {-$first}] [lindex $lg 1]
+    set lg_vias [concat [gate_vias $loads1] [gate_vias $loads2]]
+
+    # input pair: ABBA above BAAB, ten-finger units with a well tie between every two
+    set pair_gap 2.0
+    set p1 [place pmos 40 1 [list {dummy 2 bottom} {a 10 top} {a 10 top} {a 10 top} {b 10 bottom} {b 10 bottom} \
+        {b 10 bottom} {b 10 bottom} {b 10 bottom} {b 10 bottom} {a 10 top} {a 10 top} {a 10 top} {dummy 2 bottom}] 133.0 $pair_gap]
+    set p2 [place pmos 40 1 [list {dummy 2 bottom} {b 10 bottom} {b 10 bottom} {b 10 bottom} {a 10 top} {a 10 top} \
+        {a 10 top} {a 10 top} {a 10 top} {a 10 top} {b 10 bottom} {b 10 bottom} {b 10 bottom} {dummy 2 bottom}] 174.4 $pair_gap]
+    set outer [expr {[lindex [dict get [lindex $p1 end] strips] end] + $pair_gap / 2.0}]
+    rect nwell [expr {-$outer - 1.0}] 132.3 [expr {$outer + 1.0}] 215.6
+    set tail_straps {}
+    set d1_pair {}
+    set d2_pair {}
+    foreach row [list $p1 $p2] bottom {133.0 174.4} {
+        set ties [list [expr {-$outer}] $outer]
+        foreach left [lrange $row 0 end-1] right [lrange $row 1 end] {
+            lappend ties [expr {([lindex [dict get $left strips] end] + [lindex [dict get $right strips] 0]) / 2.0}]
+        }
+        foreach x $ties {
+            rect nsd [expr {$x - 0.22}] [expr {$bottom + 0.23}] [expr {$x + 0.22}] [expr {$bottom + 39.77}]
+            rect nsc [expr {$x - 0.15}] [expr {$bottom + 0.3}] [expr {$x + 0.15}] [expr {$bottom + 39.7}]
+            rect metal1 [expr {$x - 0.2}] [expr {$bottom + 0.25}] [expr {$x + 0.2}] [expr {$bottom + 39.75}]
+        }
+        foreach unit [named $row dummy] {tie_dummy $unit [dict get $unit bottom]}
+        set active [concat [named $row a] [named $row b]]
+        set sources [lsort -real [concat [strips $active source] [strips [named $row dummy] source] \
+            [strips [named $row dummy] drain] $ties]]
+        foreach offset {2.0 20.0 38.0} {
+            set y [expr {$bottom + $offset}]
+            strap $sources $y [expr {$y + 0.6}]
+            lappend tail_straps [list [expr {$y + 0.3}] $sources]
+        }
+        set xs [strips [named $row a] drain]
+        foreach offset {8.0 26.0} {
+            set y [expr {$bottom + $offset}]
+            strap $xs $y [expr {$y + 0.6}]
+            lappend d1_pair [list [expr {$y + 0.3}] $xs]
+        }
+        set xs [strips [named $row b] drain]
+        foreach offset {14.0 32.0} {
+            set y [expr {$bottom + $offset}]
+            strap $xs $y [expr {$y + 0.6}]
+            lappend d2_pair [list [expr {$y + 0.3}] $xs]
+        }
+    }
+    set reach [expr {$in + 2.0}]
+    set in_p1 [gate_line [named $p1 a] [expr {-$outer}] $outer]
+    set in_n1 [gate_line [named $p1 b] [expr {-$reach}] $reach]
+    set in_p2 [gate_line [named $p2 a] [expr {-$reach}] $reach]
+    set in_n2 [gate_line [named $p2 b] [expr {-$outer}] $outer]
+
+    # m5 and mb in the vdd nwell, ties above, below and at the ends
+    set m5 [device pmos 20 0.5 169 bottom 0.0 219.8]
+    set mb [device pmos 20 0.5 4 bottom 80.0 219.8]
+    rect nwell -77.0 217.6 84.5 241.5
+    tap nsd nsc -76.5 84.0 218.3 218.6
+    tap nsd nsc -76.5 84.0 240.5 240.8
+    rect metal1 [expr {$vdd - 0.4}] 240.45 -76.0 240.85
+    foreach x {-76.0 83.5} {
+        rect nsd [expr {$x - 0.22}] 218.23 [expr {$x + 0.22}] 240.87
+        rect nsc [expr {$x - 0.15}] 218.3 [expr {$x + 0.15}] 240.8
+        rect metal1 [expr {$x - 0.2}] 218.25 [expr {$x + 0.2}] 240.85
+    }
+    to_tap [strips [list $m5 $mb] source] $m5 240.5
+    set tail5 [strips [list $m5] drain]
+    foreach y {226.0 233.0} {strap $tail5 $y [expr {$y + 0.6}]}
+    strap [strips [list $mb] drain] 229.5 230.1
+    set ib5 [gate_line [list $m5 $mb] "" [expr {$ib + 0.3}]]
+    rect metal2 79.8 [lindex $ib5 0] 80.2 230.1
+
+    # risers and their landings
+    foreach side {-1 1} d_loads [list $d1_loads $d2_loads] d_pair [list $d1_pair $d2_pair] \
+        line [list $d1_line $d2_line] out_p [list $out_p7 $out_n7] out_6 [list $out_p6 $out_n6] {
+        set x [expr {$side * $d}]
+        riser metal3 $x 67.0 [lindex [lindex $d_pair end] 0]
+        land $x [middle $line] [gate_vias [expr {$side < 0 ? $a6 : $b6}]]
+        foreach strap [concat $d_loads $d_pair] {
+            land $x [lindex $strap 0] [strip_vias [lindex $strap 1]]
+        }
+
+        set x [expr {$side * $out}]
+        riser metal3 $x 56.1 102.8
+        foreach y {75.3 83.3} {
+            land $x [expr {$y + ($side < 0 ? 0 : 4.0)}] [strip_vias $out_p]
+        }
+        land $x [expr {$side < 0 ? 99.3 : 102.8}] [strip_vias $out_6]
+
+        set x [expr {$side * $tail}]
+        riser metal3 $x [lindex [lindex $tail_straps 0] 0] 233.3
+        foreach strap $tail_straps {
+            land $x [lindex $strap 0] [strip_vias [lindex $strap 1]]
+        }
+        foreach y {226.3 233.3} {land $x $y [strip_vias $tail5]}
+    }
+    set x [expr {-$in}]
+    riser metal3 $x [middle $in_p1] [middle $in_p2]
+    land $x [middle $in_p1] [gate_vias [named $p1 a]]
+    land $x [middle $in_p2] [gate_vias [named $p2 a]]
+    set x $in
+    riser metal3 $x [middle $in_n1] [middle $in_n2]
+    land $x [middle $in_n1] [gate_vias [named $p1 b]]
+    land $x [middle $in_n2] [gate_vias [named $p2 b]]
+
+    riser metal3 0.0 95.2 [middle $lg]
+    via via2 0.0 95.2
+    land 0.0 [middle $lg] $lg_vias
+
+    riser metal3 $ib [middle $ib7] [middle $ib5]
+    via via2 $ib [middle $ib7]
+    via via2 $ib [middle $ib5]
+
+    riser metal3 $vdd 91.85 240.65
+    riser metal3 $vss 94.45 131.05
+    foreach {x y} [list $vdd 91.85 $vdd 240.65 $vss 94.45 $vss 107.95 $vss 131.05] {
+        ladder [expr {$x + 0.6}] $y 1 1
+        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.85}] [expr {$y + 0.25}]
+        via via2 $x $y
+    }
+
+    foreach {name x y} [list d1 [expr {-$d}] 150.0 d2 $d 150.0 tail [expr {-$tail}] 216.6 lg 0.0 110.0 \
+        za [expr {-$za}] 50.0 zb $za 50.0] {
+        label_net $name metal3 $x $y
+    }
+    label_port $ports in_p metal2 [expr {-$outer}] [lindex $in_p1 0] [expr {-$outer + 0.4}] [lindex $in_p1 1]
+    label_port $ports in_n metal2 [expr {$outer - 0.4}] [lindex $in_n2 0] $outer [lindex $in_n2 1]
+    label_port $ports out_p metal3 [expr {-$out - 0.2}] 62.0 [expr {-$out + 0.2}] 62.4
+    label_port $ports out_n metal3 [expr {$out - 0.2}] 62.0 [expr {$out + 0.2}] 62.4
+    label_port $ports pull metal4 -0.2 93.3 0.2 93.7
+    label_port $ports ib metal3 [expr {$ib - 0.2}] 150.0 [expr {$ib + 0.2}] 150.4
+    label_port $ports vdd metal3 [expr {$vdd - 0.2}] 150.0 [expr {$vdd + 0.2}] 150.4
+    label_port $ports vss metal3 [expr {$vss - 0.2}] 110.0 [expr {$vss + 0.2}] 110.4
+}
+
+# ---------------------------------------------------------------------------------------
 
 proc check_and_write {name} {
     load $name
@@ -402,7 +755,7 @@ snap internal
 drc off
 file mkdir build/gds build/pex
 
-foreach {name draw} {ota_sinks draw_sinks ota_cmfb draw_cmfb} {
+foreach {name draw} {ota_sinks draw_sinks ota_cmfb draw_cmfb ota_amplifier draw_amplifier} {
     set top $name
     load $name -force
     $draw
