@@ -9,7 +9,8 @@ $(error PDK_ROOT is unset: set it to the folder that holds ihp-sg13g2)
 endif
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-EXTRACTED := build/pex/switch_core.spice
+OTA_CELLS := ota_amplifier ota_cmfb ota_sinks
+EXTRACTED := build/pex/switch_core.spice $(patsubst %,build/pex/%.spice,$(OTA_CELLS))
 COSIM := build/gurquad_ctrl_cosim.vvp
 
 .PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if
@@ -79,19 +80,28 @@ plots-model:
 	$(PYTHON) doc/plots.py doc --model "build/model_if_{corner}" --droop "build/droop_{corner}" --corners tt \
 		--run "model=model, tt, fitted by the model bench (make model-if); points: droop and mixer benches, tt, extracted core (make droop)"
 
-# switch core GDS and its extraction with the fingers merged, which the benches simulate
+# switch core and OTA cells: GDS, and the extractions with the fingers merged, which the
+# benches simulate; EXTBlock goes into the OTA's GDS over its poly resistors
 layout:
 	mkdir -p build/gds build/pex
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/switch_core.tcl </dev/null
 	$(PYTHON) layout/merge_fingers.py build/pex/switch_core.magic.spice circuits/switch_core.spice switch_core build/pex/switch_core.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl </dev/null
+	for cell in $(OTA_CELLS); do \
+		$(PYTHON_EXE) layout/add_extblock.py build/gds/$$cell.gds && \
+		$(PYTHON) layout/merge_fingers.py build/pex/$$cell.magic.spice circuits/$$cell.spice $$cell build/pex/$$cell.spice \
+			|| exit 1; \
+	done
 
-# the benches simulate the extracted core, so a clean clone draws it first
-$(EXTRACTED): layout/switch_core.tcl layout/merge_fingers.py circuits/switch_core.spice
+# the benches simulate the extracted cells, so a clean clone draws them first
+$(EXTRACTED) &: layout/switch_core.tcl layout/ota.tcl layout/merge_fingers.py layout/add_extblock.py \
+		circuits/switch_core.spice $(patsubst %,circuits/%.spice,$(OTA_CELLS))
 	$(MAKE) layout
 
-# layout picture for the documents (the kit's Python with the klayout module)
+# layout pictures for the documents (the kit's Python with the klayout module)
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/switch_core.gds doc/switch_core_layout.png
+	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/ota_cells.gds doc/ota_layout.png
 
 # two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
 # (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log

@@ -435,33 +435,33 @@ proc alternate {first count nf gates} {
     return $items
 }
 
-# Miller capacitor branch: eight plates of 28.25 x 25 um, two rows of four outward from the axis
+# Miller capacitor branch: eight plates of 28.25 x 30 um, two rows of four outward from the axis
 # The bottom plates share one Metal5 plate and the top plates are joined on TopMetal1.
 proc miller_branch {side} {
-    set rows {13.5 41.0}
+    set rows {6.0 38.5}
     set columns {}
     for {set k 0} {$k < 4} {incr k} {
         lappend columns [expr {$side * (18.725 + 30.5 * $k)}]
     }
     foreach cy $rows {
         foreach cx $columns {
-            passive $cx $cy sg13g2::cap_cmim w 28.25 l 25 m 1 nx 1 ny 1 doports 0
+            passive $cx $cy sg13g2::cap_cmim w 28.25 l 30 m 1 nx 1 ny 1 doports 0
         }
     }
-    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] 0.4 [expr {max($side * 4.0, $side * 124.95)}] 54.1
+    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] -9.6 [expr {max($side * 4.0, $side * 124.95)}] 54.1
     foreach cy $rows {
         foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
             rect metal6 [expr {min($first, $second) + 13.0}] [expr {$cy - 1.0}] [expr {max($first, $second) - 13.0}] [expr {$cy + 1.0}]
         }
     }
     foreach cx $columns {
-        rect metal6 [expr {$cx - 1.0}] 25.0 [expr {$cx + 1.0}] 29.5
+        rect metal6 [expr {$cx - 1.0}] 20.0 [expr {$cx + 1.0}] 24.5
     }
 
     # top plate out to an island by the axis, where a ladder meets the RZ riser
     set x [expr {$side * 2.5}]
-    rect metal6 [expr {min($side * 5.5, $side * 1.6)}] 39.4 [expr {max($side * 5.5, $side * 1.6)}] 41.6
-    ladder $x 42.0 3 5 -0.8
+    rect metal6 [expr {min($side * 5.5, $side * 1.6)}] 37.4 [expr {max($side * 5.5, $side * 1.6)}] 39.6
+    ladder $x 40.0 3 5 -0.8
 
     # bottom plate up to the output riser
     set x [expr {$side * 30.0}]
@@ -491,7 +491,7 @@ proc draw_amplifier {} {
         passive $cx 62.0 sg13g2::rppd w 2 l 9.5 m 1 nx 1 guard 0 bar 0 doports 0
         rect metal2 [expr {min($cx, $side * ($za - 0.2))}] 56.8 [expr {max($cx, $side * ($za - 0.2))}] 57.2
         via via2 [expr {$side * $za}] 57.0
-        riser metal3 [expr {$side * $za}] 42.0 57.0
+        riser metal3 [expr {$side * $za}] 40.0 57.0
         rect metal2 [expr {min($cx + $side * 0.93, $side * ($d - 0.3))}] 66.8 [expr {max($cx + $side * 0.93, $side * ($d - 0.3))}] 67.2
         via via2 [expr {$side * $d}] 67.0
     }
@@ -708,7 +708,7 @@ proc draw_amplifier {} {
     }
 
     foreach {name x y} [list d1 [expr {-$d}] 150.0 d2 $d 150.0 tail [expr {-$tail}] 216.6 lg 0.0 110.0 \
-        za [expr {-$za}] 50.0 zb $za 50.0] {
+        za [expr {-$za}] 48.0 zb $za 48.0] {
         label_net $name metal3 $x $y
     }
     label_port $ports in_p metal2 [expr {-$outer}] [lindex $in_p1 0] [expr {-$outer + 0.4}] [lindex $in_p1 1]
@@ -761,6 +761,14 @@ foreach {name draw} {ota_sinks draw_sinks ota_cmfb draw_cmfb ota_amplifier draw_
     $draw
     check_and_write $name
 }
+
+# the three cells side by side, for the layout picture only
+load ota_cells -force
+foreach {name x y} {ota_amplifier 0 0 ota_cmfb 160 0 ota_sinks 0 -50} {
+    box values $x $y $x $y
+    getcell $name child 0 0
+}
+gds write build/gds/ota_cells.gds
 
 } problem]} {
     puts stderr "ota.tcl: $problem"

@@ -40,10 +40,14 @@ def run(tmp_path, extracted=EXTRACTED, schematic=SCHEMATIC, cell="pair"):
 def devices(text):
     found = []
     for line in text.splitlines():
-        if line.startswith("X"):
+        if line[:1] in "Xx" and "mos" in line:
             words = line.split()
             found.append((words[1:6], dict(word.split("=") for word in words[6:])))
     return found
+
+
+def names(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1] in "Xx"}
 
 
 def test_fingers_merge_with_junctions_by_net(tmp_path):
@@ -116,3 +120,99 @@ def test_missing_extraction_fails(tmp_path):
 def test_schematic_without_the_cell_fails(tmp_path):
     code, _ = run(tmp_path, cell="other")
     assert code == 1
+
+
+# an amplifier half: a pair finger drawn each way, RA between drain and gate line, Cm in two
+# plates, a shorted dummy
+AMPLIFIER = """* half
+.subckt half d1 in_p tail lg za out_p vss
+xm1 d1 in_p tail tail sg13_lv_pmos w=80u l=1u ng=2
+xra d1 lg vss rppd w=2u l=11.5u
+xcc1 za out_p cap_cmim w=28.25u l=25u
+xcc2 za out_p cap_cmim w=28.25u l=25u
+.ends half
+"""
+
+AMPLIFIER_EXTRACTED = """* NGSPICE file created from half_flat.ext - technology: ihp-sg13g2
+
+.subckt half_flat d1 in_p tail lg za out_p
+X0 tail in_p d1 tail sg13_lv_pmos ad=12p pd=41u as=8p ps=40.6u w=40u l=1u
+X1 d1 in_p tail tail sg13_lv_pmos ad=6p pd=40.3u as=10p ps=42u w=40u l=1u
+X2 lg d1 vss rppd l=11.5u w=2u
+X3 za out_p cap_cmim l=25u w=28.25u
+X4 za out_p cap_cmim l=25u w=28.25u
+X5 tail tail tail tail sg13_lv_pmos ad=3p pd=21u as=3p ps=21u w=20u l=1u
+C0 d1 vss 46.2f $ **FLOATING
+.ends
+"""
+
+
+def test_devices_take_their_schematic_names(tmp_path):
+    code, text = run(tmp_path, AMPLIFIER_EXTRACTED, AMPLIFIER, "half")
+    assert code == 0
+    found = names(text)
+    assert found["xra"] == ["lg", "d1", "vss", "rppd", "w=2u", "l=11.5u"]
+    assert found["xcc1"] == ["za", "out_p", "cap_cmim", "w=28.25u", "l=25u"]
+    assert found["xcc2"] == found["xcc1"]
+    # the dummy has no counterpart and keeps a generic name, both junctions on its one net
+    assert [nets for label, nets in found.items() if label.startswith("X")] == [
+        ["tail", "tail", "tail", "tail", "sg13_lv_pmos", "w=20u", "l=1u", "ng=1", "ad=6p", "as=0p", "pd=42u", "ps=0u"]]
+
+
+def test_named_transistor_turned_to_the_schematic_drain(tmp_path):
+    code, text = run(tmp_path, AMPLIFIER_EXTRACTED, AMPLIFIER, "half")
+    nets = names(text)["xm1"]
+    assert nets[:5] == ["d1", "in_p", "tail", "tail", "sg13_lv_pmos"]
+    values = dict(word.split("=") for word in nets[5:])
+    assert values["w"] == "80u" and values["ng"] == "2"
+    # d1 holds 8p from the first finger and 6p from the second; tail 12p and 10p
+    assert float(values["ad"][:-1]) == pytest.approx(14.0)
+    assert float(values["as"][:-1]) == pytest.approx(22.0)
+    assert float(values["pd"][:-1]) == pytest.approx(80.9)
+    assert float(values["ps"][:-1]) == pytest.approx(83.0)
+
+
+@pytest.mark.parametrize("changed", [
+    "xm1 d1 in_p tail tail sg13_lv_pmos w=40u l=1u ng=2",
+    "xm1 d1 in_p tail tail sg13_lv_pmos w=80u l=2u ng=2",
+    "xm1 d1 in_n tail tail sg13_lv_pmos w=80u l=1u ng=2",
+    "xm1 d1 in_p tail vdd sg13_lv_pmos w=80u l=1u ng=2",
+])
+def test_other_size_or_nets_take_no_name(tmp_path, capsys, changed):
+    schematic = AMPLIFIER.replace("xm1 d1 in_p tail tail sg13_lv_pmos w=80u l=1u ng=2", changed)
+    assert schematic != AMPLIFIER
+    code, text = run(tmp_path, AMPLIFIER_EXTRACTED, schematic, "half")
+    assert code == 0
+    assert "xm1" not in names(text)
+    assert "xm1" in capsys.readouterr().err
+
+
+def test_capacitor_plates_keep_their_order(tmp_path, capsys):
+    schematic = AMPLIFIER.replace("xcc2 za out_p", "xcc2 out_p za")
+    code, text = run(tmp_path, AMPLIFIER_EXTRACTED, schematic, "half")
+    assert "xcc2" not in names(text)
+    assert "xcc2" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken, problem", [
+    ("X2 lg d1 vss rppd l=11.5u w=2u", "X2 lg d1 vss rppd l=11.5u"),
+    ("X2 lg d1 vss rppd l=11.5u w=2u", "X2 lg d1 rppd l=11.5u w=2u"),
+    ("X3 za out_p cap_cmim l=25u w=28.25u", "X3 za out_p cap_cmim l=25u w=28.25u m=2"),
+    ("X3 za out_p cap_cmim l=25u w=28.25u", "X3 za out_p vss cap_mim l=25u w=28.25u"),
+])
+def test_garbled_passive_fails(tmp_path, capsys, broken, problem):
+    extracted = AMPLIFIER_EXTRACTED.replace(broken, problem)
+    assert extracted != AMPLIFIER_EXTRACTED
+    code, _ = run(tmp_path, extracted, AMPLIFIER, "half")
+    assert code == 1
+    assert "merge_fingers: " in capsys.readouterr().err
+
+
+def test_floating_net_loses_its_capacitors(tmp_path):
+    extracted = AMPLIFIER_EXTRACTED.replace(
+        "C0 d1 vss 46.2f $ **FLOATING",
+        "C0 d1 vss 46.2f $ **FLOATING\nC1 a_n1100_19090# d1 0.1f\nC2 a_n1100_19090# out_p 0.27f\nC3 lg out_p 2f")
+    code, text = run(tmp_path, extracted, AMPLIFIER, "half")
+    assert code == 0
+    capacitors = [line for line in text.splitlines() if line.startswith("C")]
+    assert capacitors == ["Cw0 d1 vss 4.62e-14", "Cw1 lg out_p 2e-15"]
