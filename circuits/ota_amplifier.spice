@@ -33,23 +33,23 @@ xm7b out_n ib vdd vdd sg13_lv_pmos w=1360u l=0.5u ng=68
 * Each cm is the 113 x 50 um plate of the first cut drawn as eight plates of 28.25 x 25 um,
 * because the kit allows at most 5625 um2 in one MIM and its generator 30 um a side.
 xrza d1 za vss rppd w=2u l=9.5u
-xcca1 za out_p cap_cmim w=28.25u l=30u
-xcca2 za out_p cap_cmim w=28.25u l=30u
-xcca3 za out_p cap_cmim w=28.25u l=30u
-xcca4 za out_p cap_cmim w=28.25u l=30u
-xcca5 za out_p cap_cmim w=28.25u l=30u
-xcca6 za out_p cap_cmim w=28.25u l=30u
-xcca7 za out_p cap_cmim w=28.25u l=30u
-xcca8 za out_p cap_cmim w=28.25u l=30u
+xcca1 za out_p cap_cmim w=28.25u l=25u
+xcca2 za out_p cap_cmim w=28.25u l=25u
+xcca3 za out_p cap_cmim w=28.25u l=25u
+xcca4 za out_p cap_cmim w=28.25u l=25u
+xcca5 za out_p cap_cmim w=28.25u l=25u
+xcca6 za out_p cap_cmim w=28.25u l=25u
+xcca7 za out_p cap_cmim w=28.25u l=25u
+xcca8 za out_p cap_cmim w=28.25u l=25u
 xrzb d2 zb vss rppd w=2u l=9.5u
-xccb1 zb out_n cap_cmim w=28.25u l=30u
-xccb2 zb out_n cap_cmim w=28.25u l=30u
-xccb3 zb out_n cap_cmim w=28.25u l=30u
-xccb4 zb out_n cap_cmim w=28.25u l=30u
-xccb5 zb out_n cap_cmim w=28.25u l=30u
-xccb6 zb out_n cap_cmim w=28.25u l=30u
-xccb7 zb out_n cap_cmim w=28.25u l=30u
-xccb8 zb out_n cap_cmim w=28.25u l=30u
+xccb1 zb out_n cap_cmim w=28.25u l=25u
+xccb2 zb out_n cap_cmim w=28.25u l=25u
+xccb3 zb out_n cap_cmim w=28.25u l=25u
+xccb4 zb out_n cap_cmim w=28.25u l=25u
+xccb5 zb out_n cap_cmim w=28.25u l=25u
+xccb6 zb out_n cap_cmim w=28.25u l=25u
+xccb7 zb out_n cap_cmim w=28.25u l=25u
+xccb8 zb out_n cap_cmim w=28.25u l=25u
 
 * output pull-downs, 4 times m12, so the CMFB balances at vcm with m8 near 0.2 mA; m8 carries
 * 0.07 mA (ff, 85 C, 1.08 V) to 0.33 mA (ss_cold)

@@ -68,9 +68,9 @@ proc generate {args} {
 # transistor placed by its diffusion bottom edge
 # The generator centres the diffusion 0.095 um away from the cell origin, on the side
 # opposite its gate contact row.
-proc device {type w l nf gate cx bottom {viagate 100}} {
+proc device {type w l nf gate cx bottom {viagate 100} {diffcov 100}} {
     set top [expr {$gate eq "top"}]
-    set cell [generate sg13g2::sg13_lv_$type w $w l $l nf $nf m 1 \
+    set cell [generate sg13g2::sg13_lv_$type w $w l $l nf $nf m 1 diffcov $diffcov \
         guard 0 topc $top botc [expr {!$top}] conn_gates 1 \
         viasrc 0 viadrn 0 viagate $viagate doports 0]
     set shift [expr {$top ? 0.095 : -0.095}]
@@ -106,7 +106,7 @@ proc device {type w l nf gate cx bottom {viagate 100}} {
 
 # units of one size left to right, centred on the axis
 # Each item is {name nf gate}; the result holds each unit's device with its name.
-proc place {type w l items bottom {spacing ""}} {
+proc place {type w l items bottom {spacing ""} {diffcov 100}} {
     if {$spacing eq ""} {set spacing $::gap}
     set pitch [expr {$l + 0.38}]
 
@@ -126,7 +126,7 @@ proc place {type w l items bottom {spacing ""}} {
         lassign $item name nf gate
         if {$name ne "space"} {
             set cx [expr {$left + $width / 2.0}]
-            set unit [device $type $w $l $nf $gate $cx $bottom [expr {$name eq "dummy" ? 0 : 100}]]
+            set unit [device $type $w $l $nf $gate $cx $bottom [expr {$name eq "dummy" ? 0 : 100}] $diffcov]
             dict set unit name $name
             lappend placed $unit
         }
@@ -212,13 +212,10 @@ proc gate_line {placed {x1 ""} {x2 ""}} {
     return [list $y1 $y2]
 }
 
-# Metal1 from each strip to a tap edge, on the side away from the gate row
+# Metal1 from each strip to a tap edge, on the side away from the gate row, as far as the
+# middle of the diffusion, where the strip's contacts are whatever their coverage
 proc to_tap {xs unit edge} {
-    if {$edge < [dict get $unit bottom]} {
-        set y [expr {[dict get $unit bottom] + 0.5}]
-    } else {
-        set y [expr {[dict get $unit top] - 0.5}]
-    }
+    set y [expr {([dict get $unit bottom] + [dict get $unit top]) / 2.0}]
     foreach x $xs {
         vertical metal1 $x $edge $y 0.13
     }
@@ -435,33 +432,33 @@ proc alternate {first count nf gates} {
     return $items
 }
 
-# Miller capacitor branch: eight plates of 28.25 x 30 um, two rows of four outward from the axis
+# Miller capacitor branch: eight plates of 28.25 x 25 um, two rows of four outward from the axis
 # The bottom plates share one Metal5 plate and the top plates are joined on TopMetal1.
 proc miller_branch {side} {
-    set rows {6.0 38.5}
+    set rows {13.5 41.0}
     set columns {}
     for {set k 0} {$k < 4} {incr k} {
         lappend columns [expr {$side * (18.725 + 30.5 * $k)}]
     }
     foreach cy $rows {
         foreach cx $columns {
-            passive $cx $cy sg13g2::cap_cmim w 28.25 l 30 m 1 nx 1 ny 1 doports 0
+            passive $cx $cy sg13g2::cap_cmim w 28.25 l 25 m 1 nx 1 ny 1 doports 0
         }
     }
-    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] -9.6 [expr {max($side * 4.0, $side * 124.95)}] 54.1
+    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] 0.4 [expr {max($side * 4.0, $side * 124.95)}] 54.1
     foreach cy $rows {
         foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
             rect metal6 [expr {min($first, $second) + 13.0}] [expr {$cy - 1.0}] [expr {max($first, $second) - 13.0}] [expr {$cy + 1.0}]
         }
     }
     foreach cx $columns {
-        rect metal6 [expr {$cx - 1.0}] 20.0 [expr {$cx + 1.0}] 24.5
+        rect metal6 [expr {$cx - 1.0}] 25.0 [expr {$cx + 1.0}] 29.5
     }
 
     # top plate out to an island by the axis, where a ladder meets the RZ riser
     set x [expr {$side * 2.5}]
-    rect metal6 [expr {min($side * 5.5, $side * 1.6)}] 37.4 [expr {max($side * 5.5, $side * 1.6)}] 39.6
-    ladder $x 40.0 3 5 -0.8
+    rect metal6 [expr {min($side * 5.5, $side * 1.6)}] 39.4 [expr {max($side * 5.5, $side * 1.6)}] 41.6
+    ladder $x 42.0 3 5 -0.8
 
     # bottom plate up to the output riser
     set x [expr {$side * 30.0}]
@@ -491,13 +488,13 @@ proc draw_amplifier {} {
         passive $cx 62.0 sg13g2::rppd w 2 l 9.5 m 1 nx 1 guard 0 bar 0 doports 0
         rect metal2 [expr {min($cx, $side * ($za - 0.2))}] 56.8 [expr {max($cx, $side * ($za - 0.2))}] 57.2
         via via2 [expr {$side * $za}] 57.0
-        riser metal3 [expr {$side * $za}] 40.0 57.0
+        riser metal3 [expr {$side * $za}] 42.0 57.0
         rect metal2 [expr {min($cx + $side * 0.93, $side * ($d - 0.3))}] 66.8 [expr {max($cx + $side * 0.93, $side * ($d - 0.3))}] 67.2
         via via2 [expr {$side * $d}] 67.0
     }
 
     # m7a and m7b interdigitated in the vdd nwell, ties above and below and at the ends
-    set m7 [place pmos 20 0.5 [list {dummy 2 bottom} {*}[alternate a 8 17 {a bottom b bottom}] {dummy 2 bottom}] 71.0]
+    set m7 [place pmos 20 0.5 [list {dummy 2 bottom} {*}[alternate a 8 17 {a bottom b bottom}] {dummy 2 bottom}] 71.0 "" 50]
     rect nwell -67.5 68.8 67.5 92.7
     tap nsd nsc -66.0 66.0 69.5 69.8
     tap nsd nsc -66.0 66.0 91.7 92.0
@@ -512,18 +509,18 @@ proc draw_amplifier {} {
     foreach unit [named $m7 dummy] {tie_dummy $unit 91.7}
     set out_p7 [strips [named $m7 a] drain]
     set out_n7 [strips [named $m7 b] drain]
-    foreach y {75.0 83.0} {strap $out_p7 $y [expr {$y + 0.6}]}
-    foreach y {79.0 87.0} {strap $out_n7 $y [expr {$y + 0.6}]}
+    strap $out_p7 78.0 78.6
+    strap $out_n7 82.8 83.4
     set ib7 [gate_line [lrange $m7 1 end-1] "" [expr {$ib + 0.3}]]
 
     # m6a and m6b interdigitated with RA between the halves, m8a and m8b at the ends
     # m6a's gates are on top (d1) and m6b's below (d2), so the sources go to the other side.
     set half_a [alternate a 17 1 {a top b bottom}]
     set half_b [alternate b 17 1 {a top b bottom}]
-    set m6 [place nmos 10 0.75 [list {dummy 1 top} {*}$half_a {space 13.0} {*}$half_b {dummy 1 top}] 96.2]
+    set m6 [place nmos 10 0.75 [list {dummy 1 top} {*}$half_a {space 13.0} {*}$half_b {dummy 1 top}] 96.2 "" 50]
     set edge [lindex [dict get [lindex $m6 end] strips] end]
-    set m8a [device nmos 10 0.5 4 top [expr {-$edge - 2.56}] 96.2]
-    set m8b [device nmos 10 0.5 4 top [expr {$edge + 2.56}] 96.2]
+    set m8a [device nmos 10 0.5 4 top [expr {-$edge - 2.56}] 96.2 100 50]
+    set m8b [device nmos 10 0.5 4 top [expr {$edge + 2.56}] 96.2 100 50]
     # the taps' diffusion keeps clear of RA, their Metal1 runs on over it
     foreach {y1 y2} {94.3 94.6 107.8 108.1} {
         foreach {x1 x2} [list [expr {$vss - 0.3}] -3.2 3.2 [expr {-$vss + 0.3}]] {
@@ -566,8 +563,8 @@ proc draw_amplifier {} {
 
     # loads: two rows of m3 and m4 interdigitated, gates facing on one lg band, sources out to
     # the substrate taps above and below
-    set l1 [place nmos 10 2 [list {dummy 1 top} {*}[alternate a 30 2 {a top b top}] {dummy 1 top}] 109.0]
-    set l2 [place nmos 10 2 [list {dummy 1 bottom} {*}[alternate a 28 2 {a bottom b bottom}] {dummy 1 bottom}] 120.2]
+    set l1 [place nmos 10 2 [list {dummy 1 top} {*}[alternate a 30 2 {a top b top}] {dummy 1 top}] 109.0 "" 50]
+    set l2 [place nmos 10 2 [list {dummy 1 bottom} {*}[alternate a 28 2 {a bottom b bottom}] {dummy 1 bottom}] 120.2 "" 50]
     tap psd psc [expr {$vss - 0.3}] [expr {-$vss + 0.3}] 130.9 131.2
     set loads1 [concat [named $l1 a] [named $l1 b]]
     set loads2 [concat [named $l2 a] [named $l2 b]]
@@ -577,7 +574,7 @@ proc draw_amplifier {} {
     foreach unit [named $l2 dummy] {tie_dummy $unit 130.9}
     set d1_loads {}
     set d2_loads {}
-    foreach row [list $l1 $l2] ys {{111.0 114.0} {127.9 124.9}} {
+    foreach row [list $l1 $l2] ys {{112.0 115.0} {126.3 123.3}} {
         set xs [strips [named $row a] drain]
         strap $xs [lindex $ys 0] [expr {[lindex $ys 0] + 0.6}]
         lappend d1_loads [list [expr {[lindex $ys 0] + 0.3}] $xs]
@@ -591,11 +588,13 @@ proc draw_amplifier {} {
     set lg_vias [concat [gate_vias $loads1] [gate_vias $loads2]]
 
     # input pair: ABBA above BAAB, ten-finger units with a well tie between every two
+    # The pair, the loads, m6, m8 and m7 have contacts on the middle half of each finger only,
+    # which halves the coupling of their drain strips to the gates and the source strips.
     set pair_gap 2.0
     set p1 [place pmos 40 1 [list {dummy 2 bottom} {a 10 top} {a 10 top} {a 10 top} {b 10 bottom} {b 10 bottom} \
-        {b 10 bottom} {b 10 bottom} {b 10 bottom} {b 10 bottom} {a 10 top} {a 10 top} {a 10 top} {dummy 2 bottom}] 133.0 $pair_gap]
+        {b 10 bottom} {b 10 bottom} {b 10 bottom} {b 10 bottom} {a 10 top} {a 10 top} {a 10 top} {dummy 2 bottom}] 133.0 $pair_gap 50]
     set p2 [place pmos 40 1 [list {dummy 2 bottom} {b 10 bottom} {b 10 bottom} {b 10 bottom} {a 10 top} {a 10 top} \
-        {a 10 top} {a 10 top} {a 10 top} {a 10 top} {b 10 bottom} {b 10 bottom} {b 10 bottom} {dummy 2 bottom}] 174.4 $pair_gap]
+        {a 10 top} {a 10 top} {a 10 top} {a 10 top} {b 10 bottom} {b 10 bottom} {b 10 bottom} {dummy 2 bottom}] 174.4 $pair_gap 50]
     set outer [expr {[lindex [dict get [lindex $p1 end] strips] end] + $pair_gap / 2.0}]
     rect nwell [expr {-$outer - 1.0}] 132.3 [expr {$outer + 1.0}] 215.6
     set tail_straps {}
@@ -615,19 +614,19 @@ proc draw_amplifier {} {
         set active [concat [named $row a] [named $row b]]
         set sources [lsort -real [concat [strips $active source] [strips [named $row dummy] source] \
             [strips [named $row dummy] drain] $ties]]
-        foreach offset {2.0 20.0 38.0} {
+        foreach offset {11.0 19.7 28.4} {
             set y [expr {$bottom + $offset}]
             strap $sources $y [expr {$y + 0.6}]
             lappend tail_straps [list [expr {$y + 0.3}] $sources]
         }
         set xs [strips [named $row a] drain]
-        foreach offset {8.0 26.0} {
+        foreach offset {15.0} {
             set y [expr {$bottom + $offset}]
             strap $xs $y [expr {$y + 0.6}]
             lappend d1_pair [list [expr {$y + 0.3}] $xs]
         }
         set xs [strips [named $row b] drain]
-        foreach offset {14.0 32.0} {
+        foreach offset {24.5} {
             set y [expr {$bottom + $offset}]
             strap $xs $y [expr {$y + 0.6}]
             lappend d2_pair [list [expr {$y + 0.3}] $xs]
@@ -670,9 +669,7 @@ proc draw_amplifier {} {
 
         set x [expr {$side * $out}]
         riser metal3 $x 56.1 102.8
-        foreach y {75.3 83.3} {
-            land $x [expr {$y + ($side < 0 ? 0 : 4.0)}] [strip_vias $out_p]
-        }
+        land $x [expr {$side < 0 ? 78.3 : 83.1}] [strip_vias $out_p]
         land $x [expr {$side < 0 ? 99.3 : 102.8}] [strip_vias $out_6]
 
         set x [expr {$side * $tail}]
@@ -708,7 +705,7 @@ proc draw_amplifier {} {
     }
 
     foreach {name x y} [list d1 [expr {-$d}] 150.0 d2 $d 150.0 tail [expr {-$tail}] 216.6 lg 0.0 110.0 \
-        za [expr {-$za}] 48.0 zb $za 48.0] {
+        za [expr {-$za}] 50.0 zb $za 50.0] {
         label_net $name metal3 $x $y
     }
     label_port $ports in_p metal2 [expr {-$outer}] [lindex $in_p1 0] [expr {-$outer + 0.4}] [lindex $in_p1 1]
@@ -764,7 +761,7 @@ foreach {name draw} {ota_sinks draw_sinks ota_cmfb draw_cmfb ota_amplifier draw_
 
 # the three cells side by side, for the layout picture only
 load ota_cells -force
-foreach {name x y} {ota_amplifier 0 0 ota_cmfb 160 0 ota_sinks 0 -50} {
+foreach {name x y} {ota_amplifier 0 0 ota_cmfb 160 0 ota_sinks 0 -40} {
     box values $x $y $x $y
     getcell $name child 0 0
 }
