@@ -69,11 +69,11 @@ proc generate {args} {
 # The generator centres the diffusion 0.095 um away from the cell origin, on the side
 # opposite its gate contact row.
 proc device {type w l nf gate cx bottom {viagate 100} {diffcov 100}} {
-    set top [expr {$gate eq "top"}]
+    set upper [expr {$gate eq "top"}]
     set cell [generate sg13g2::sg13_lv_$type w $w l $l nf $nf m 1 diffcov $diffcov \
-        guard 0 topc $top botc [expr {!$top}] conn_gates 1 \
+        guard 0 topc $upper botc [expr {!$upper}] conn_gates 1 \
         viasrc 0 viadrn 0 viagate $viagate doports 0]
-    set shift [expr {$top ? 0.095 : -0.095}]
+    set shift [expr {$upper ? 0.095 : -0.095}]
     load $::top
     box values $cx [expr {$bottom + $w / 2.0 + $shift}] $cx [expr {$bottom + $w / 2.0 + $shift}]
     getcell $cell child 0 0
@@ -84,7 +84,7 @@ proc device {type w l nf gate cx bottom {viagate 100} {diffcov 100}} {
         lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}]
     }
     set top_edge [expr {$bottom + $w}]
-    if {$top} {
+    if {$upper} {
         set row [list [expr {$top_edge + 0.075}] [expr {$top_edge + 0.365}]]
     } else {
         set row [list [expr {$bottom - 0.365}] [expr {$bottom - 0.075}]]
@@ -345,7 +345,6 @@ proc draw_cmfb {} {
     tap psd psc -9.0 9.0 70.0 70.3
     set m12 [device nmos 10 0.5 1 top -2.16 71.5]
     set m13 [device nmos 10 0.5 1 top 2.16 71.5]
-    dict set m13 parity 1
     to_tap [strips [list $m12 $m13] source] $m12 70.3
     set c1 [gate_line [list $m12 $m13]]
     strap [strips [list $m12] drain] 76.0 76.6
@@ -356,7 +355,6 @@ proc draw_cmfb {} {
     set pair [place pmos 10 0.5 {{dummy 2 bottom} {m10 4 bottom} {m11 4 bottom} {dummy 2 bottom}} 85.0]
     set m10 [named $pair m10]
     set m11 [named $pair m11]
-    foreach unit [list {*}$m10 {*}$m11] {dict set unit parity 0}
     rect nwell -9.0 83.5 9.0 96.9
     tap nsd nsc -8.5 8.5 96.0 96.3
     foreach x {-8.0 8.0} {
