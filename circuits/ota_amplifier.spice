@@ -29,27 +29,29 @@ xm6b out_n d2 vss vss sg13_lv_nmos w=170u l=0.75u ng=17
 xm7a out_p ib vdd vdd sg13_lv_pmos w=1360u l=0.5u ng=68
 xm7b out_n ib vdd vdd sg13_lv_pmos w=1360u l=0.5u ng=68
 
-* Miller compensation, rz 1.26 kohm, cm 8.5 pF
-* Each cm is the 113 x 50 um plate of the first cut drawn as eight plates of 28.25 x 25 um,
-* because the kit allows at most 5625 um2 in one MIM and its generator 30 um a side.
-xrza d1 za vss rppd w=2u l=9.5u
-xcca1 za out_p cap_cmim w=28.25u l=25u
-xcca2 za out_p cap_cmim w=28.25u l=25u
-xcca3 za out_p cap_cmim w=28.25u l=25u
-xcca4 za out_p cap_cmim w=28.25u l=25u
-xcca5 za out_p cap_cmim w=28.25u l=25u
-xcca6 za out_p cap_cmim w=28.25u l=25u
-xcca7 za out_p cap_cmim w=28.25u l=25u
-xcca8 za out_p cap_cmim w=28.25u l=25u
-xrzb d2 zb vss rppd w=2u l=9.5u
-xccb1 zb out_n cap_cmim w=28.25u l=25u
-xccb2 zb out_n cap_cmim w=28.25u l=25u
-xccb3 zb out_n cap_cmim w=28.25u l=25u
-xccb4 zb out_n cap_cmim w=28.25u l=25u
-xccb5 zb out_n cap_cmim w=28.25u l=25u
-xccb6 zb out_n cap_cmim w=28.25u l=25u
-xccb7 zb out_n cap_cmim w=28.25u l=25u
-xccb8 zb out_n cap_cmim w=28.25u l=25u
+* Miller compensation, rz 1.19 kohm, cm 9.3 pF, eight plates a side
+* The kit allows at most 5625 um2 in one MIM and its generator 30 um a side.
+* Cm 10 % up and RZ 5 % down from the schematic's 8.5 pF and 1.26 kohm, because the drawn cell
+* lost about 2 deg of loop margin at ss, 85 C with bcs passives and at ff_cold. Each degree more
+* costs about 0.1 dB of the 20 MHz gain at ss_hot, so we stopped near 56.5 deg.
+xrza d1 za vss rppd w=2u l=9u
+xcca1 za out_p cap_cmim w=28.25u l=27.5u
+xcca2 za out_p cap_cmim w=28.25u l=27.5u
+xcca3 za out_p cap_cmim w=28.25u l=27.5u
+xcca4 za out_p cap_cmim w=28.25u l=27.5u
+xcca5 za out_p cap_cmim w=28.25u l=27.5u
+xcca6 za out_p cap_cmim w=28.25u l=27.5u
+xcca7 za out_p cap_cmim w=28.25u l=27.5u
+xcca8 za out_p cap_cmim w=28.25u l=27.5u
+xrzb d2 zb vss rppd w=2u l=9u
+xccb1 zb out_n cap_cmim w=28.25u l=27.5u
+xccb2 zb out_n cap_cmim w=28.25u l=27.5u
+xccb3 zb out_n cap_cmim w=28.25u l=27.5u
+xccb4 zb out_n cap_cmim w=28.25u l=27.5u
+xccb5 zb out_n cap_cmim w=28.25u l=27.5u
+xccb6 zb out_n cap_cmim w=28.25u l=27.5u
+xccb7 zb out_n cap_cmim w=28.25u l=27.5u
+xccb8 zb out_n cap_cmim w=28.25u l=27.5u
 
 * output pull-downs, 4 times m12, so the CMFB balances at vcm with m8 near 0.2 mA; m8 carries
 * 0.07 mA (ff, 85 C, 1.08 V) to 0.33 mA (ss_cold)

@@ -430,27 +430,27 @@ proc alternate {first count nf gates} {
     return $items
 }
 
-# Miller capacitor branch: eight plates of 28.25 x 25 um, two rows of four outward from the axis
+# Miller capacitor branch: eight plates of 28.25 x 27.5 um, two rows of four outward from the axis
 # The bottom plates share one Metal5 plate and the top plates are joined on TopMetal1.
 proc miller_branch {side} {
-    set rows {13.5 41.0}
+    set rows {9.75 39.75}
     set columns {}
     for {set k 0} {$k < 4} {incr k} {
         lappend columns [expr {$side * (18.725 + 30.5 * $k)}]
     }
     foreach cy $rows {
         foreach cx $columns {
-            passive $cx $cy sg13g2::cap_cmim w 28.25 l 25 m 1 nx 1 ny 1 doports 0
+            passive $cx $cy sg13g2::cap_cmim w 28.25 l 27.5 m 1 nx 1 ny 1 doports 0
         }
     }
-    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] 0.4 [expr {max($side * 4.0, $side * 124.95)}] 54.1
+    rect metal5 [expr {min($side * 4.0, $side * 124.95)}] -4.6 [expr {max($side * 4.0, $side * 124.95)}] 54.1
     foreach cy $rows {
         foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
             rect metal6 [expr {min($first, $second) + 13.0}] [expr {$cy - 1.0}] [expr {max($first, $second) - 13.0}] [expr {$cy + 1.0}]
         }
     }
     foreach cx $columns {
-        rect metal6 [expr {$cx - 1.0}] 25.0 [expr {$cx + 1.0}] 29.5
+        rect metal6 [expr {$cx - 1.0}] 21.5 [expr {$cx + 1.0}] 28.0
     }
 
     # top plate out to an island by the axis, where a ladder meets the RZ riser
@@ -483,12 +483,12 @@ proc draw_amplifier {} {
     # RZ, each from its first-stage riser to its top-plate riser
     foreach side {-1 1} {
         set cx [expr {$side * 22.0}]
-        passive $cx 62.0 sg13g2::rppd w 2 l 9.5 m 1 nx 1 guard 0 bar 0 doports 0
+        passive $cx 61.75 sg13g2::rppd w 2 l 9.0 m 1 nx 1 guard 0 bar 0 doports 0
         rect metal2 [expr {min($cx, $side * ($za - 0.2))}] 56.8 [expr {max($cx, $side * ($za - 0.2))}] 57.2
         via via2 [expr {$side * $za}] 57.0
         riser metal3 [expr {$side * $za}] 42.0 57.0
-        rect metal2 [expr {min($cx + $side * 0.93, $side * ($d - 0.3))}] 66.8 [expr {max($cx + $side * 0.93, $side * ($d - 0.3))}] 67.2
-        via via2 [expr {$side * $d}] 67.0
+        rect metal2 [expr {min($cx + $side * 0.93, $side * ($d - 0.3))}] 66.3 [expr {max($cx + $side * 0.93, $side * ($d - 0.3))}] 66.7
+        via via2 [expr {$side * $d}] 66.5
     }
 
     # m7a and m7b interdigitated in the vdd nwell, ties above and below and at the ends
@@ -659,7 +659,7 @@ proc draw_amplifier {} {
     foreach side {-1 1} d_loads [list $d1_loads $d2_loads] d_pair [list $d1_pair $d2_pair] \
         line [list $d1_line $d2_line] out_p [list $out_p7 $out_n7] out_6 [list $out_p6 $out_n6] {
         set x [expr {$side * $d}]
-        riser metal3 $x 67.0 [lindex [lindex $d_pair end] 0]
+        riser metal3 $x 66.5 [lindex [lindex $d_pair end] 0]
         land $x [middle $line] [gate_vias [expr {$side < 0 ? $a6 : $b6}]]
         foreach strap [concat $d_loads $d_pair] {
             land $x [lindex $strap 0] [strip_vias [lindex $strap 1]]
