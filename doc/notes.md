@@ -113,3 +113,23 @@ The model's IIP3 reads -2.9 dB (tt), -1.9 dB (ss_hot), +0.4 dB (ss_cold) and +7.
 ## Planted fault for the model: sinks off was not caught
 
 The first planted slip for the model tied the input sinks' gates to vss, so the TIA inputs sat at 0.3 V. The model still read +4.6 dBm of IIP3 at ss_cold and +4.9 dBm at ss_hot, above the +4 dBm row, and its gain error and droop stayed inside their limits, so no row failed. It was replaced by RF drawn twice as long (rppd 4/12.6 um), which at ss_hot reads -6.2 dBm of IIP3, 0.87 dB of gain error and 2.0 dB of droop in the model.
+
+## OTA layout: LVS saw no resistor
+
+Magic writes rppd without the EXTBlock layer (111/0), so the kit's LVS found no resistor in the drawn amplifier and CMFB. EXTBlock in the top cell did not help, because Magic reads the GDS back one cell at a time. layout/add_extblock.py now adds it inside each resistor's own cell after the GDS is written.
+
+## OTA layout: floating nets made the loop bench singular
+
+Resistor bodies and the dummies' poly strips came out of the extraction as nets with only capacitors on them, and the loop bench's operating point went singular. layout/merge_fingers.py now drops capacitors on nets that reach no device and no port, and says how many it dropped.
+
+## OTA layout: latch-up rule on the input pair
+
+The pair's 40 um fingers with well ties only above and below broke LU.a (20 um). A tie strip now sits between every unit of ten fingers. Cutting the substrate tap for RA's EXTBlock clearance also left two load source strips floating, which LVS caught; the Metal1 now runs on over RA and only the diffusion is cut.
+
+## OTA layout: loop margin lost to the fingers' own wiring
+
+The first drawn amplifier read 54.8 deg of loop margin at ff_cold and 54.6 deg at ss, 85 C with bcs passives, below the 55 deg limit, where the schematic read 57.2 and 56.7 deg. Most of the added capacitance was each finger's Metal1 strip against its own gate and the strips beside it (d1 468 fF, out_p 266 fF). Contacts on the middle half of each finger of the pair, loads, m6, m7 and m8 cut that to 277 fF and 189 fF and won back about 0.8 deg. With the input sinks in the loop bench the worst cases then read 55.2 deg, so Cm went up 10 % and RZ down 5 % on the drawn cell (56.5 deg at worst). Each further degree costs about 0.1 dB of the gain at 20 MHz at ss_hot (Cm 15 % up with RZ 10 % down gave 56.9 deg and 0.18 dB less gain), so the loop margin and the 20 MHz droop are traded against each other here.
+
+## OTA layout: the kit's largest MIM
+
+The kit allows at most 5625 um2 in one MIM and its generator draws at most 30 um a side, so each Miller capacitor is eight plates. Cin and CC, still schematic, are two 81 x 81 um plates each (6561 um2), which will need splitting when they are drawn.
