@@ -1,4 +1,4 @@
-"""Model bench: block runs at the corner, the fit, then the Verilog-A mixer against the transistors."""
+"""Model bench: block runs at the corner, the fits, then the Verilog-A mixer against the transistors."""
 
 import math
 import os
@@ -6,23 +6,25 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy import optimize
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import fit  # noqa: E402
 import measure  # noqa: E402
+import record  # noqa: E402
 import twotone  # noqa: E402
 
 ROOT = os.getcwd()
 OSDI = ["build/model/switch.osdi", "build/model/ota.osdi"]
-RECORD = "model/twotone_iip3.txt"
 
 LO = 2.4e9
 PERIOD_LO = 1.0 / LO
 SOURCE = 0.01
-SOURCE_RESISTANCE = 50.0
 TONE_DBM = -25.0
 GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
 CHANNELS = [("v(if_i_p)", "v(if_i_n)"), ("v(if_q_p)", "v(if_q_n)")]
+OUTPUTS = [name for pair in CHANNELS for name in pair]
 
 # core transient: LO periods run, and the last two compared
 CORE_PERIODS = 12
@@ -35,6 +37,21 @@ HIGH_LEVEL_LIMIT = 10e-3
 # conductance sweep: rf and the I+ input this far either side of the input level
 SWITCH_STEP = 2.5e-3
 
+# OTA block runs
+OUTPUT_LOW, OUTPUT_HIGH, OUTPUT_STEP = 0.15, 0.45, 0.01
+PULL_STEPS, PULL_STEP = 3, 0.01
+INPUT_STEPS = 40
+# The output stage is fitted over this much current either side of its operating point, or
+# over 0.8 of the current that m6 can give up before it cuts off, whichever is less.
+OUTPUT_WINDOW = 0.4e-3
+HEADROOM_SHARE = 0.8
+CMFB_SPAN = 0.02
+CMFB_TOP = 30e6
+# the common-mode loop is compared over the IF band, where its ripple mixes the products back
+COMMON_TOP = 10e6
+ADMITTANCE_BAND = (1e6, 100e6)
+FIT_TOP = 150e6
+
 # windows of the model runs, as in the mixer, droop and two-tone benches
 IF_HIGH = 20e6
 IF_LOW = 1e6
@@ -46,11 +63,6 @@ SETTLED_HIGH_DB = 0.02
 SETTLED_LOW_DB = 0.01
 SETTLED_IIP3_DB = 0.1
 
-# frequencies the OTA fits use
-GAIN_FIT_TOP = 400e6
-ADMITTANCE_FIT = (1e6, 100e6)
-LIMIT_FIT_SHARE = 0.9
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -61,9 +73,20 @@ KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # simulation
 
+def kit_osdi():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise measure.MeasureError("PDK_ROOT is unset: set it to the folder that holds ihp-sg13g2")
+    folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    paths = [os.path.join(folder, name) for name in KIT_OSDI]
+    for path in paths:
+        if not os.path.exists(path):
+            raise measure.MeasureError(f"{path} missing")
+    return paths
+
+
 def spiceinit(model):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = [SPICEINIT] + [f"osdi {os.path.join(kit, name)}\n" for name in KIT_OSDI]
+    lines = [SPICEINIT] + [f"osdi {path}\n" for path in kit_osdi()]
     if model:
         lines += [f"osdi {os.path.join(ROOT, path)}\n" for path in OSDI]
     return "".join(lines)
@@ -106,296 +129,46 @@ def simulate(folder, name, body, model=False):
     return folder
 
 
-# switch conductance
-
-def conductance(overdrive, k, threshold, slope):
-    """g(V) = k s ln(1 + exp((V - Vt)/s)), as in the switch's Verilog-A."""
-    return k * slope * np.logaddexp(0.0, (overdrive - threshold) / slope)
-
-
-def fit_conductance(overdrive, measured, floor=0.05):
-    """k, Vt and s of the conductance curve, weighted so that the conducting part counts most."""
-    overdrive = np.asarray(overdrive, dtype=float)
-    measured = np.asarray(measured, dtype=float)
-    if overdrive.size < 10 or not np.all(np.isfinite(measured)) or measured.max() <= 0:
-        raise measure.MeasureError("conductance sweep is empty or not finite")
-    top = measured.max()
-    keep = measured > 1e-3 * top
-    if keep.sum() < 10:
-        raise measure.MeasureError("conductance sweep never conducts")
-    voltage, value = overdrive[keep], measured[keep]
-    weight = 1.0 / (value + floor * top)
-
-    # start from the straight line through the upper half
-    upper = value > 0.5 * top
-    slope0, intercept0 = np.polyfit(voltage[upper], value[upper], 1)
-    start = [slope0, -intercept0 / slope0, 0.05]
-
-    def residual(parameters):
-        return weight * (conductance(voltage, *parameters) - value)
-
-    result = optimize.least_squares(residual, start, bounds=([0, -1, 1e-3], [np.inf, 2, 0.5]), x_scale=[slope0, 0.1, 0.01])
-    if not result.success:
-        raise measure.MeasureError(f"conductance fit failed: {result.message}")
-    k, threshold, slope = result.x
-    error = np.max(np.abs(conductance(voltage, k, threshold, slope) - value)[upper]) / top
-    return float(k), float(threshold), float(slope), float(error)
+def fill(template, **values):
+    """A deck from its template, each @name@ replaced; ngspice's own braces are left alone."""
+    for name, value in values.items():
+        template = template.replace(f"@{name}@", str(value))
+    if "@" in template:
+        raise measure.MeasureError("deck template has an unfilled field")
+    return template
 
 
-# OTA transfer and admittance
-
-def open_loop(frequency, gain, pole1, pole2, pole3, zero, feedforward):
-    """Gain over three poles, with the RZ zero and the feedforward zero (Hz, signed: below zero
-    is the right half plane)."""
-    s = 2j * math.pi * np.asarray(frequency) / (2 * math.pi)
-    return (gain * (1 + s / zero) * (1 + s / feedforward)
-            / ((1 + s / pole1) * (1 + s / pole2) * (1 + s / pole3)))
+def card(parameters):
+    return " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
 
 
-def fit_open_loop(frequency, response, top=GAIN_FIT_TOP):
-    """Gain, poles and zeros against the OTA's loaded open-loop response, in log of the ratio.
-
-    The dominant pole and the RZ zero alone leave the phase near crossover 30 deg short: the
-    output pole, the pole of RZ with the first stage's capacitance and the feedforward zero
-    through the second stage's gate-drain capacitance all sit within a few times crossover."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    keep = frequency <= top
-    if keep.sum() < 10 or not np.all(np.isfinite(response)):
-        raise measure.MeasureError("open-loop sweep is empty or not finite")
-    frequency, response = frequency[keep], response[keep]
-    gain0 = abs(response[0])
-    if gain0 <= 1:
-        raise measure.MeasureError("open-loop gain below one")
-    below = np.nonzero(np.abs(response) < gain0 / math.sqrt(2))[0]
-    if below.size == 0:
-        raise measure.MeasureError("open-loop sweep does not reach the first pole")
-    pole0 = frequency[below[0]]
-
-    def unpack(parameters):
-        return (math.exp(parameters[0]), math.exp(parameters[1]), math.exp(parameters[2]), math.exp(parameters[3]),
-                1 / parameters[4], 1 / parameters[5])
-
-    def residual(parameters):
-        ratio = open_loop(frequency, *unpack(parameters)) / response
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
-
-    # the zeros can sit either side of the poles: start from a grid and keep the best
-    best = None
-    for zero in [3, 10, 30]:
-        for pole in [50, 150, 500]:
-            for feedforward in [-100, -300, -1000, 300]:
-                start = [math.log(gain0), math.log(pole0), math.log(pole * 1e6), math.log(1.3 * pole * 1e6),
-                         1 / (zero * pole0), 1 / (feedforward * 1e6)]
-                try:
-                    result = optimize.least_squares(residual, start, x_scale=[1, 1, 1, 1, 1e-8, 1e-9])
-                except ValueError:
-                    continue
-                if result.success and (best is None or result.cost < best.cost):
-                    best = result
-    if best is None:
-        raise measure.MeasureError("open-loop fit failed")
-    gain, pole1, pole2, pole3, zero, feedforward = unpack(best.x)
-    pole2, pole3 = sorted([pole2, pole3])
-    error = float(np.max(np.abs(open_loop(frequency, gain, pole1, pole2, pole3, zero, feedforward) / response - 1)))
-    return gain, pole1, pole2, pole3, zero, feedforward, error
-
-
-def fit_capacitance(frequency, admittance, band=ADMITTANCE_FIT):
-    """Capacitance that best carries the imaginary part of an admittance over a band."""
-    frequency = np.asarray(frequency, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    keep = (frequency >= band[0]) & (frequency <= band[1])
-    if keep.sum() < 3:
-        raise measure.MeasureError("admittance sweep misses the fit band")
-    omega = 2 * math.pi * frequency[keep]
-    susceptance = admittance[keep].imag
-    return float(np.sum(omega * susceptance) / np.sum(omega * omega))
-
-
-def fit_cmfb(frequency, response):
-    """CMFB loop gain and pole from the closed-loop response of the output common mode to vcm.
-
-    With a loop gain a/(1 + s/w) that response is a/(1 + a) over 1 + s/(w (1 + a))."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    level = abs(response[0])
-    if not 0 < level < 1:
-        raise measure.MeasureError(f"output common mode follows vcm by {level:.4f}")
-    gain = level / (1 - level)
-    below = np.nonzero(np.abs(response) < level / math.sqrt(2))[0]
-    if below.size == 0:
-        raise measure.MeasureError("vcm sweep does not reach the CMFB bandwidth")
-    index = below[0]
-    # interpolate the -3 dB point on a log scale
-    low, high = abs(response[index - 1]), abs(response[index])
-    target = level / math.sqrt(2)
-    fraction = (math.log(low) - math.log(target)) / (math.log(low) - math.log(high))
-    bandwidth = math.exp(math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1])))
-    return gain, bandwidth / (1 + gain)
-
-
-def limited(x, up, down, sharpness=1.0):
-    """The OTA's output limit, as in its Verilog-A: x (tanh(v)/v)^(1/n) with v = |x/swing|^n."""
-    x = np.asarray(x, dtype=float)
-    swing = np.where(x > 0, up, down)
-    v = np.maximum(np.abs(x / swing) ** sharpness, 1e-300)
-    return x * (np.tanh(v) / v) ** (1.0 / sharpness)
-
-
-def fit_limits(differential, outputs_p, outputs_n, cm_gain, share=LIMIT_FIT_SHARE):
-    """Offset, the DC gain at the centre, the swings above and below the common mode and the limit's sharpness
-    from the open-loop DC transfer.
-
-    The differential output carries the odd part of the two sides, the common mode, reduced
-    by the CMFB, the even part. A plain tanh bends the middle of this OTA's transfer far more
-    than the transistors do, which costs the model several dB of IIP3, so the sharpness is fitted."""
-    differential = np.asarray(differential, dtype=float)
-    outputs_p = np.asarray(outputs_p, dtype=float)
-    outputs_n = np.asarray(outputs_n, dtype=float)
-    difference = outputs_p - outputs_n
-    common = (outputs_p + outputs_n) / 2
-    if not (np.all(np.isfinite(difference)) and np.all(np.diff(differential) > 0)):
-        raise measure.MeasureError("DC transfer is not a rising sweep of finite values")
-    span = min(difference.max(), -difference.min())
-    if span <= 0:
-        raise measure.MeasureError("DC transfer does not cross zero")
-    keep = np.abs(difference) <= share * span
-    if keep.sum() < 20:
-        raise measure.MeasureError("DC transfer has too few points in its fit range")
-    if not np.all(np.diff(difference[keep]) > 0):
-        raise measure.MeasureError("DC transfer is not monotonic in its fit range")
-    centre = float(np.interp(0.0, difference[keep], differential[keep]))
-    common0 = float(np.interp(centre, differential, common))
-    slope = np.gradient(difference, differential)
-    gain0 = float(np.interp(centre, differential, slope))
-
-    def unpack(parameters):
-        return (parameters[0] * 1e-6, gain0, math.exp(parameters[1]), math.exp(parameters[2]),
-                1.0 + math.exp(parameters[3]))
-
-    def residual(parameters):
-        offset, gain, up, down, sharpness = unpack(parameters)
-        half = gain * (differential[keep] - offset) / 2
-        positive, negative = limited(half, up, down, sharpness), limited(-half, up, down, sharpness)
-        model_difference = positive - negative
-        model_common = common0 + (positive + negative) / 2 / (1 + cm_gain)
-        return np.concatenate([(model_difference - difference[keep]) / span, (model_common - common[keep]) / span])
-
-    best = None
-    for sharpness in [1.01, 2.0, 4.0]:
-        start = [centre * 1e6, math.log(span / 2), math.log(span / 2), math.log(sharpness - 1.0)]
-        result = optimize.least_squares(residual, start, x_scale=[1e2, 0.1, 0.1, 0.1])
-        if result.success and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
-        raise measure.MeasureError("limit fit failed")
-    offset, gain, up, down, sharpness = unpack(best.x)
-    error = float(np.max(np.abs(residual(best.x)[: keep.sum()])))
-    return offset, gain, up, down, sharpness, error
-
-
-# gate waveforms
-
-def gate_period(time, value, period, periods):
-    """The last whole LO period of a gate node, checked against the period before it."""
-    last = np.linspace((periods - 1) * period, periods * period, 401)
-    before = last - period
-    if time[0] > before[0] or time[-1] < last[-1] * (1 - 1e-9):
-        raise measure.MeasureError("core record is shorter than its periods")
-    last_value = np.interp(last, time, value)
-    before_value = np.interp(before, time, value)
-    moved = float(np.max(np.abs(last_value - before_value)))
-    if moved > SETTLED_GATE:
-        raise measure.MeasureError(f"gate waveform not periodic: moves by {1e3 * moved:.1f} mV in one LO period")
-    return last - last[0], last_value
-
-
-def harmonics(value, count=GATE_HARMONICS):
-    """Fourier coefficients (mean, cosine, sine) of one period sampled evenly, its last sample
-    closing the period."""
-    samples = np.asarray(value, dtype=float)[:-1]
-    spectrum = np.fft.rfft(samples) / samples.size
-    if count >= spectrum.size:
-        raise measure.MeasureError("too few samples for the gate harmonics")
-    return float(spectrum[0].real), 2 * spectrum[1:count + 1].real, -2 * spectrum[1:count + 1].imag
-
-
-def fourier_source(name, node, value, period):
-    """A behavioural source that repeats one period as its Fourier series."""
-    mean, cosine, sine = harmonics(value)
-    terms = [f"{mean:.9g}"]
-    for order, (a, b) in enumerate(zip(cosine, sine), start=1):
-        phase = f"{2 * math.pi * order / period:.15e}*time"
-        terms.append(f"{a:+.9g}*cos({phase}) {b:+.9g}*sin({phase})")
-    return f"{name} {node} vss v=" + "\n+ ".join(terms)
-
-
-def high_level(value):
-    """Mean of the samples in the top tenth of the swing."""
-    value = np.asarray(value, dtype=float)
-    top = value.max() - 0.1 * (value.max() - value.min())
-    return float(np.mean(value[value >= top]))
-
-
-# records and figures
-
-def recorded_iip3(path, corner):
-    """The transistor two-tone IIP3 of one corner from the committed record."""
+def read_values(path, names):
+    """Values that a deck printed as 'name = value'; every name must be there once."""
     if not os.path.exists(path):
         raise measure.MeasureError(f"{path}: missing")
     values = {}
     with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            if not line.strip() or line.startswith("#"):
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) != 2:
                 continue
-            fields = line.split()
             try:
-                if len(fields) != 2:
-                    raise ValueError("two fields expected")
-                values[fields[0]] = float(fields[1])
-            except ValueError as error:
-                raise measure.MeasureError(f"{path}:{number}: {error}") from None
-    if corner not in values:
-        raise measure.MeasureError(f"{path}: no record for {corner}")
-    return values[corner]
+                values[fields[0].strip()] = float(fields[1])
+            except ValueError:
+                raise measure.MeasureError(f"{path}: garbled line {line.strip()}") from None
+    for name in names:
+        if name not in values or not math.isfinite(values[name]):
+            raise measure.MeasureError(f"{path}: no {name}")
+    return values
 
 
-def channel_gains(folder, name, frequency, settle, shift, settled_db):
-    """Conversion gain of I and Q over one IF period, with the settling check of the benches."""
-    columns = [column for pair in CHANNELS for column in pair]
-    run = measure.read_table(os.path.join(folder, f"{name}.dat"), columns)
-    time = run["scale"]
-    start, stop = settle, settle + 1.0 / frequency
-    gains = []
-    for positive, negative in CHANNELS:
-        value = run[positive] - run[negative]
-        gain = measure.gain_db(measure.tone(time, value, frequency, start, stop), SOURCE)
-        early = measure.gain_db(measure.tone(time, value, frequency, start - shift, stop - shift), SOURCE)
-        if abs(gain - early) > settled_db:
-            raise measure.MeasureError(f"{name}: not settled, gain moves by {abs(gain - early):.4f} dB")
-        gains.append(gain)
-    return gains, run
-
-
-def model_iip3(folder):
-    columns = [column for pair in CHANNELS for column in pair]
-    run = measure.read_table(os.path.join(folder, "twotone.dat"), columns)
-    time = run["scale"]
-    start, stop = twotone.SETTLE, twotone.SETTLE + twotone.WINDOW
-    worst = math.inf
-    for positive, negative in CHANNELS:
-        value = run[positive] - run[negative]
-        _, _, late = twotone.intercepts(time, value, start, stop, TONE_DBM)
-        _, _, early = twotone.intercepts(time, value, start - twotone.SHIFT, stop - twotone.SHIFT, TONE_DBM)
-        if max(abs(a - b) for a, b in zip(late, early)) > SETTLED_IIP3_DB:
-            raise measure.MeasureError("model two-tone run not settled")
-        worst = min([worst] + late)
-    return worst
+def read_op(folder):
+    return read_values(os.path.join(folder, "op.txt"), OP_NAMES + [PULL] + FIRST)
 
 
 # decks
 
+# the bench's reference and common mode, with the common mode's source open to an AC drive
 SUPPLIES = """
 vdd vdd 0 {vdd}
 iref vdd ibias 50u
@@ -407,33 +180,52 @@ ren vdd en 1k
 xbias ibias en ib_i ib_q vdd 0 bias
 """
 
-OTA_AC = """* OTA block run: loop closed through RF at DC only, AC drive at the inputs
+OP_NAMES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "i(vdrive_p)", "i(vdrive_n)", "v(vcm)"]
+PULL = "v(xota.pull)"
+FIRST = ["v(xota.xamp.d1)", "v(xota.xamp.d2)"]
+
+OTA_AC = """* OTA block run: loop closed through RF at DC only, AC drive at the inputs and at the outputs
 .include circuits/ota.spice
 .include circuits/tia.spice
+.include benches/sources.spice
+@cards@
 .options itl1=500
 """ + SUPPLIES + """
-xota in_p in_n out_p out_n vcm ib_i vdd 0 ota
+@ota@
+vpin_p pin_p out_p dc 0 ac 0
+vpin_n pin_n out_n dc 0 ac 0
 xnet fb_p fb_n out_p out_n 0 tia_network
 xload out_p out_n 0 bench_load
-.include benches/sources.spice
 cground_p fb_p 0 1
 cground_n fb_n 0 1
 vdrive_p in_p fb_p dc 0 ac 0
 vdrive_n in_n fb_n dc 0 ac 0
 
+* the network alone, driven from its output end, for the feedback factor
+vnetwork_p network_out_p 0 dc 0.3 ac 0.5
+vnetwork_n network_out_n 0 dc 0.3 ac -0.5
+xnetwork network_in_p network_in_n network_out_p network_out_n 0 tia_network
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
-print v(in_p) v(in_n) v(out_p) v(out_n) i(vdrive_p) i(vdrive_n) > op.txt
-alter vdrive_p acmag=1
+print v(in_p) v(in_n) v(out_p) v(out_n) i(vdrive_p) i(vdrive_n) v(vcm) @inner@ > op.txt
+alter vdrive_p acmag=0.5
+alter vdrive_n acmag=-0.5
 ac dec 40 10k 1g
-wrdata drive_p.dat v(out_p) v(out_n) i(vdrive_p) i(vdrive_n)
+wrdata input_dm.dat v(pin_p) v(pin_n) i(vpin_p) i(vpin_n) i(vdrive_p) i(vdrive_n) v(network_in_p) v(network_in_n) i(vnetwork_p) i(vnetwork_n) @first@
+alter vdrive_n acmag=0.5
+ac dec 40 10k 1g
+wrdata input_cm.dat i(vdrive_p) i(vdrive_n)
 alter vdrive_p acmag=0
-alter vdrive_n acmag=1
-ac dec 40 10k 1g
-wrdata drive_n.dat v(out_p) v(out_n) i(vdrive_p) i(vdrive_n)
 alter vdrive_n acmag=0
+alter vpin_p acmag=0.5
+alter vpin_n acmag=-0.5
+ac dec 40 10k 1g
+wrdata output_dm.dat v(pin_p) v(pin_n) i(vpin_p) i(vpin_n) @first@
+alter vpin_p acmag=0
+alter vpin_n acmag=0
 alter vcm_src acmag=1
 ac dec 40 10k 1g
 wrdata cmfb.dat v(out_p) v(out_n)
@@ -441,24 +233,78 @@ wrdata cmfb.dat v(out_p) v(out_n)
 .end
 """
 
-OTA_DC = """* OTA block run: open-loop DC transfer, inputs held at the TIA's own levels
-.include circuits/ota.spice
-.include circuits/tia.spice
+TRANSISTOR_OTA = "xota in_p in_n pin_p pin_n vcm ib_i vdd 0 ota"
+MODEL_OTA = "nota in_p in_n pin_p pin_n vcm 0 gurquad_ota_fit"
+
+OTA_DC = """* OTA amplifier block run: open-loop DC with the CMFB broken at pull and the outputs held
 .include benches/sources.spice
 .options itl1=500
 """ + SUPPLIES + """
-xota in_p in_n out_p out_n vcm ib_i vdd 0 ota
-xnet in_p in_n out_p out_n 0 tia_network
-xload out_p out_n 0 bench_load
+xamp in_p in_n out_p out_n pull ib_i vdd 0 ota_amplifier
 vcommon common 0 @input_level@
 vsweep in_p common dc 0
 einv in_n common in_p common -1
+vpull pull 0 @pull@
+vout held 0 @output@
+vout_p out_p held 0
+vout_n out_n held 0
+.save v(in_p) v(in_n) v(pull) v(held) i(vout_p) i(vout_n) v(xamp.d1) v(xamp.d2)
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsweep @sweep_low@ @sweep_high@ @sweep_step@
-wrdata transfer.dat v(in_p) v(in_n) v(out_p) v(out_n)
+@sweeps@
+.endc
+.end
+"""
+
+OTA_DC_SWEEP = """alter vpull dc=@pull@
+dc vsweep @low@ @high@ @step@ vout @output_low@ @output_high@ @output_step@
+wrdata @name@ v(in_p) v(in_n) v(pull) v(held) i(vout_p) i(vout_n) v(xamp.d1) v(xamp.d2)"""
+
+CMFB_DC = """* OTA CMFB block run: DC with the outputs and pull held
+.include circuits/ota.spice
+.include benches/sources.spice
+.options itl1=500
+""" + SUPPLIES + """
+xamp in_p in_n out_p out_n pull ib_i vdd 0 ota_amplifier
+xcmfb out_p out_n vcm pull ib_i vdd 0 ota_cmfb
+xsinks in_p in_n ib_i vdd 0 ota_sinks
+xwires in_p in_n out_p out_n pull ib_i 0 ota_wires
+vin_p in_p 0 @in_p@
+vin_n in_n 0 @in_n@
+vout_p out_p 0 @output@
+vout_n out_n 0 @output@
+vpull pull 0 @pull@
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vout_p @output_low@ @output_high@ @output_step@ vpull @pull_low@ @pull_high@ @pull_step@
+wrdata cmfb_dc.dat v(out_p) v(out_n) v(pull) i(vpull) i(vout_n)
+.endc
+.end
+"""
+
+CMFB_AC = """* OTA CMFB block run: both outputs driven together, pull free
+.include circuits/ota.spice
+.include benches/sources.spice
+.options itl1=500
+""" + SUPPLIES + """
+xamp in_p in_n out_p out_n pull ib_i vdd 0 ota_amplifier
+xcmfb out_p out_n vcm pull ib_i vdd 0 ota_cmfb
+xsinks in_p in_n ib_i vdd 0 ota_sinks
+xwires in_p in_n out_p out_n pull ib_i 0 ota_wires
+vin_p in_p 0 @in_p@
+vin_n in_n 0 @in_n@
+vout_p out_p 0 dc @output@ ac 1
+vout_n out_n 0 dc @output@ ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10k 1g
+wrdata cmfb_ac.dat v(pull)
 .endc
 .end
 """
@@ -507,13 +353,15 @@ wrdata core.dat v(xfront.xcore.g_ip) v(xfront.xcore.g_qp) v(xfront.xcore.g_in) v
 .end
 """
 
+MODEL_CARDS = """.model gurquad_switch_fit gurquad_switch @switch@
+.model gurquad_ota_fit gurquad_ota @ota@
+"""
+
 MODEL_TOP = """.include model/gurquad_model.spice
 .include circuits/ota.spice
 .include circuits/tia.spice
 .include benches/sources.spice
-.model gurquad_switch_fit gurquad_switch @switch@
-.model gurquad_ota_fit gurquad_ota @ota@
-
+""" + MODEL_CARDS + """
 .subckt gurquad_model rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo vss
 * gate waveforms, one LO period of the core's block run repeated
 @gates@
@@ -569,73 +417,256 @@ wrdata twotone.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 """
 
 
-def fill(template, **values):
-    """A deck from its template, each @name@ replaced; ngspice's own braces are left alone."""
-    for name, value in values.items():
-        template = template.replace(f"@{name}@", str(value))
-    if "@" in template:
-        raise measure.MeasureError("deck template has an unfilled field")
-    return template
+# the OTA's fit
+
+def half(table, positive, negative):
+    """Differential half of a pair of complex columns."""
+    return (table[positive] - table[negative]) / 2
 
 
-def card(parameters):
-    return " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+def ota_ac_runs(folder, first=True):
+    """The OTA's AC block run, as half-circuit responses per unit drive."""
+    pins = ["v(pin_p)", "v(pin_n)", "i(vpin_p)", "i(vpin_n)"]
+    extra = FIRST if first else []
+    drive = measure.read_complex_table(os.path.join(folder, "input_dm.dat"), pins + extra + [
+        "i(vdrive_p)", "i(vdrive_n)", "v(network_in_p)", "v(network_in_n)", "i(vnetwork_p)", "i(vnetwork_n)"])
+    common = measure.read_complex_table(os.path.join(folder, "input_cm.dat"), ["i(vdrive_p)", "i(vdrive_n)"])
+    output = measure.read_complex_table(os.path.join(folder, "output_dm.dat"), pins + extra)
+    cmfb = measure.read_complex_table(os.path.join(folder, "cmfb.dat"), ["v(out_p)", "v(out_n)"])
+    frequency = drive["scale"]
+    for table in (common, output, cmfb):
+        if table["scale"].size != frequency.size or np.any(np.abs(table["scale"] / frequency - 1) > 1e-9):
+            raise measure.MeasureError(f"{folder}: OTA AC runs differ in their sweeps")
+
+    # the drive is +1/2 at in_p and -1/2 at in_n, so vd = 1/2; the current into an input is minus
+    # its source's current
+    result = {"frequency": frequency}
+    result["drive"] = {"v": half(drive, "v(pin_p)", "v(pin_n)") / 0.5, "i": half(drive, "i(vpin_p)", "i(vpin_n)") / 0.5}
+    result["output"] = {"v": half(output, "v(pin_p)", "v(pin_n)"), "i": half(output, "i(vpin_p)", "i(vpin_n)")}
+    if first:
+        result["drive"]["x"] = half(drive, FIRST[0], FIRST[1]) / 0.5
+        result["output"]["x"] = half(output, FIRST[0], FIRST[1])
+    # in_p takes half its admittance to vss in the common drive, and that half plus the whole
+    # admittance across the inputs in the differential one
+    into_p_common = -common["i(vdrive_p)"]
+    into_p_differential = -drive["i(vdrive_p)"]
+    result["input_common"] = 2 * into_p_common
+    result["input_differential"] = into_p_differential - into_p_common
+    # out_p drives in_n through the network, so the half circuit's input end is in_n
+    result["network"] = (0.5, half(drive, "v(network_in_n)", "v(network_in_p)"),
+                         -half(drive, "i(vnetwork_p)", "i(vnetwork_n)"))
+    result["common"] = (cmfb["v(out_p)"] + cmfb["v(out_n)"]) / 2
+    return result
 
 
-def read_op(folder):
-    """Values that the OTA deck printed at its operating point."""
-    path = os.path.join(folder, "op.txt")
-    if not os.path.exists(path):
-        raise measure.MeasureError(f"{path}: missing")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split("=")
-            if len(fields) == 2:
-                try:
-                    values[fields[0].strip()] = float(fields[1])
-                except ValueError:
-                    raise measure.MeasureError(f"{path}: garbled line {line.strip()}") from None
-    for name in ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "i(vdrive_p)", "i(vdrive_n)"]:
-        if name not in values:
-            raise measure.MeasureError(f"{path}: no {name}")
-    return values
+def loop_crossover(runs):
+    """The TIA's loop crossover with its inputs open, from the OTA's loaded gain and the network."""
+    frequency = runs["frequency"]
+    admittance = runs["input_common"] + 2 * runs["input_differential"]
+    beta = fit.feedback_factor(*runs["network"], admittance)
+    return fit.crossover(frequency, runs["drive"]["v"] * beta), beta
+
+
+def ota_dc_table(folder, names):
+    """The open-loop DC sweeps, one file for each pull level, joined."""
+    columns = ["v(in_p)", "v(in_n)", "v(pull)", "v(held)", "i(vout_p)", "i(vout_n)", "v(xamp.d1)", "v(xamp.d2)"]
+    tables = [measure.read_table(os.path.join(folder, name), columns) for name in names]
+    return {column: np.concatenate([table[column] for table in tables]) for column in columns}
+
+
+def output_window(table, op, pull0, out0):
+    """Current window of the output-stage fit: OUTPUT_WINDOW, or less where m6 cuts off sooner."""
+    centre = (np.abs(table["v(pull)"] - pull0) < 1e-6) & (np.abs(table["v(held)"] - out0) < 1e-6)
+    if not centre.any():
+        raise measure.MeasureError("open-loop DC run misses its operating point")
+    sourced = table["i(vout_p)"][centre]
+    vid = (table["v(in_p)"] - table["v(in_n)"])[centre]
+    at_op = float(np.interp(op["v(in_p)"] - op["v(in_n)"], vid, sourced))
+    headroom = float(sourced.max()) - at_op
+    return min(OUTPUT_WINDOW, HEADROOM_SHARE * headroom), headroom
+
+
+def fit_ota(ac_folder, dc_folder, dc_names, cmfb_dc_folder, cmfb_ac_folder):
+    """Every parameter of the OTA model from its block runs, and the figures of each fit."""
+    op = read_op(ac_folder)
+    out0 = (op["v(out_p)"] + op["v(out_n)"]) / 2
+    pull0 = op[PULL]
+    first0 = (op[FIRST[0]] + op[FIRST[1]]) / 2
+    figures = {}
+
+    # CMFB: gains and balance from its DC run, capacitances from its AC run
+    cmfb_dc = measure.read_table(os.path.join(cmfb_dc_folder, "cmfb_dc.dat"),
+                                 ["v(out_p)", "v(out_n)", "v(pull)", "i(vpull)", "i(vout_n)"])
+    sense = (cmfb_dc["v(out_p)"] + cmfb_dc["v(out_n)"]) / 2
+    cmfb, cmfb_dc_error = fit.fit_cmfb_dc(sense, cmfb_dc["v(pull)"] - pull0, cmfb_dc["i(vpull)"], CMFB_SPAN)
+    at_pull = np.abs(cmfb_dc["v(pull)"] - pull0) < 1e-6
+    slope = np.polyfit(cmfb_dc["v(out_p)"][at_pull], cmfb_dc["i(vout_n)"][at_pull], 1)[0]
+    if slope <= 0:
+        raise measure.MeasureError("CMFB sense resistors draw no current between the outputs")
+    rs = 1 / (2 * slope)
+    cmfb_ac = measure.read_complex_table(os.path.join(cmfb_ac_folder, "cmfb_ac.dat"), ["v(pull)"])
+    capacitances, cmfb_ac_error, _ = fit.fit_cmfb_ac(cmfb_ac["scale"], cmfb_ac["v(pull)"], cmfb["gmc"], cmfb["gp"],
+                                                          CMFB_TOP)
+    figures.update(cmfb_gain=cmfb["gmc"] / cmfb["gp"], cmfb_pole_mhz=cmfb["gp"] / (
+        2 * math.pi * (capacitances["cp"] + 2 * capacitances["cmc"])) / 1e6, cmfb_cmc_pf=1e12 * capacitances["cmc"],
+        cmfb_dc_error_pct=100 * cmfb_dc_error, cmfb_ac_error_pct=100 * cmfb_ac_error, sense_kohm=rs / 1e3)
+
+    # output stage from the open-loop DC run, both halves
+    table = ota_dc_table(dc_folder, dc_names)
+    window, headroom = output_window(table, op, pull0, out0)
+    x = np.concatenate([table["v(xamp.d1)"], table["v(xamp.d2)"]]) - first0
+    c = np.concatenate([table["v(pull)"]] * 2) - pull0
+    v = np.concatenate([table["v(held)"]] * 2) - out0
+    current = -np.concatenate([table["i(vout_p)"], table["i(vout_n)"]])
+    constant, output, output_rms, output_points = fit.fit_output_stage(x, c, v, current, window)
+    figures.update(output_window_ua=1e6 * window, m6_headroom_ua=1e6 * headroom, output_fit_rms_ua=1e6 * output_rms,
+                   output_fit_points=output_points)
+
+    # first stage and Miller compensation from the AC run
+    runs = ota_ac_runs(ac_folder)
+    fixed = {"gm6": output["gm6"], "go": output["go"], "rs": rs, "cmc": capacitances["cmc"]}
+    linear, errors = fit.fit_open_loop(runs["frequency"], runs["drive"], runs["output"], fixed, FIT_TOP)
+    figures["open_loop_identified_pct"] = 100 * max(errors.values())
+    crossover, _ = loop_crossover(runs)
+    figures["loop_crossover_mhz"] = crossover / 1e6
+    load = runs["drive"]["i"] / runs["drive"]["v"]
+    model_gain = fit.loaded_gain(linear, fixed, runs["frequency"], load)
+    gain_miss, phase_miss = fit.open_loop_miss(runs["frequency"], runs["drive"]["v"], model_gain,
+                                               fit.CROSSOVER_SHARE * crossover)
+    figures.update(open_loop_fit_error_pct=100 * gain_miss, open_loop_fit_error_deg=phase_miss)
+    cin_cm, cin_cm_error = fit.fit_capacitance(runs["frequency"], runs["input_common"], ADMITTANCE_BAND)
+    cin_dm, cin_dm_error = fit.fit_capacitance(runs["frequency"], runs["input_differential"], ADMITTANCE_BAND)
+    figures.update(cin_cm_pf=1e12 * cin_cm, cin_dm_pf=1e12 * cin_dm, cin_cm_error_pct=100 * cin_cm_error,
+                   cin_dm_error_pct=100 * cin_dm_error)
+
+    parameters = {
+        "cin_cm": max(cin_cm, 0.0), "cin_dm": max(cin_dm, 0.0),
+        "sink_p": -op["i(vdrive_p)"], "sink_n": -op["i(vdrive_n)"],
+        "offset": op["v(in_p)"] - op["v(in_n)"],
+        **linear,
+        "out0": out0, "i0": -constant, "co": linear["co"], "rs": rs,
+        **output,
+        "gmc": cmfb["gmc"], "gp": cmfb["gp"], **capacitances, "cm_offset": cmfb["sense0"] - op["v(vcm)"],
+    }
+    poles = fit.open_loop_poles(linear, fixed, load[0].real, 0.0)
+    fit.check_poles(poles)
+    return parameters, {"input_level": (op["v(in_p)"] + op["v(in_n)"]) / 2, "out0": out0, "pull0": pull0,
+                        "crossover": crossover, "runs": runs, "fixed": fixed, "linear": linear, "poles": poles}, figures
+
+
+def check_ota(folder, reference, crossover):
+    """The model OTA run in the OTA's own AC block run, against the transistors."""
+    model = ota_ac_runs(folder, first=False)
+    top = fit.CROSSOVER_SHARE * crossover
+    gain_miss, phase_miss = fit.check_open_loop(reference["frequency"], reference["drive"]["v"], model["drive"]["v"],
+                                                top)
+    output_miss = fit.open_loop_miss(reference["frequency"], reference["output"]["i"] / reference["output"]["v"],
+                                     model["output"]["i"] / model["output"]["v"], top)
+    common_miss = fit.open_loop_miss(reference["frequency"], reference["common"], model["common"], COMMON_TOP)
+    return {"ota_open_loop_error_pct": 100 * gain_miss, "ota_open_loop_error_deg": phase_miss,
+            "ota_output_admittance_error_pct": 100 * output_miss[0], "ota_output_admittance_error_deg": output_miss[1],
+            "ota_common_mode_error_pct": 100 * common_miss[0], "ota_common_mode_error_deg": common_miss[1]}
+
+
+# records and figures
+
+def channel_gains(folder, name, frequency, settle, shift, settled_db):
+    """Conversion gain of I and Q over one IF period, with the settling check of the benches."""
+    run = measure.read_table(os.path.join(folder, f"{name}.dat"), OUTPUTS)
+    time = run["scale"]
+    start, stop = settle, settle + 1.0 / frequency
+    gains = []
+    for positive, negative in CHANNELS:
+        value = run[positive] - run[negative]
+        gain = measure.gain_db(measure.tone(time, value, frequency, start, stop), SOURCE)
+        early = measure.gain_db(measure.tone(time, value, frequency, start - shift, stop - shift), SOURCE)
+        if abs(gain - early) > settled_db:
+            raise measure.MeasureError(f"{name}: not settled, gain moves by {abs(gain - early):.4f} dB")
+        gains.append(gain)
+    return gains, run
+
+
+def gain_error(model, transistor):
+    """Worst of I and Q of the model's gain against the transistors' (dB)."""
+    if len(model) != 2 or len(transistor) != 2:
+        raise measure.MeasureError("gain error needs I and Q of both")
+    return max(abs(m - t) for m, t in zip(model, transistor))
+
+
+def if_droop(high, low):
+    """Worst of I and Q of the gain at 20 MHz against the gain at 1 MHz (dB)."""
+    if len(high) != 2 or len(low) != 2:
+        raise measure.MeasureError("droop needs I and Q at both frequencies")
+    return max(abs(h - l) for h, l in zip(high, low))
+
+
+def model_iip3(folder):
+    run = measure.read_table(os.path.join(folder, "twotone.dat"), OUTPUTS)
+    time = run["scale"]
+    start, stop = twotone.SETTLE, twotone.SETTLE + twotone.WINDOW
+    worst = math.inf
+    for positive, negative in CHANNELS:
+        value = run[positive] - run[negative]
+        _, _, late = twotone.intercepts(time, value, start, stop, TONE_DBM)
+        _, _, early = twotone.intercepts(time, value, start - twotone.SHIFT, stop - twotone.SHIFT, TONE_DBM)
+        if max(abs(a - b) for a, b in zip(late, early)) > SETTLED_IIP3_DB:
+            raise measure.MeasureError("model two-tone run not settled")
+        worst = min([worst] + late)
+    return worst
+
+
+def output_range(folder, name):
+    """Lowest and highest level of the model's outputs in a run, which must stay inside the
+    range its output stage was fitted over."""
+    run = measure.read_table(os.path.join(folder, name), OUTPUTS)
+    low = min(float(run[column].min()) for column in OUTPUTS)
+    high = max(float(run[column].max()) for column in OUTPUTS)
+    if low < OUTPUT_LOW or high > OUTPUT_HIGH:
+        raise measure.MeasureError(f"{name}: model outputs reach {low:.3f} to {high:.3f} V, outside the "
+                                   f"{OUTPUT_LOW} to {OUTPUT_HIGH} V of the output-stage fit")
+    return low, high
+
+
+def fourier_source(name, node, value, period):
+    """A behavioural source that repeats one period as its Fourier series."""
+    mean, cosine, sine = fit.harmonics(value, GATE_HARMONICS)
+    terms = [f"{mean:.9g}"]
+    for order, (a, b) in enumerate(zip(cosine, sine), start=1):
+        phase = f"{2 * math.pi * order / period:.15e}*time"
+        terms.append(f"{a:+.9g}*cos({phase}) {b:+.9g}*sin({phase})")
+    return f"{name} {node} vss v=" + "\n+ ".join(terms)
+
+
+def transistor_gains(folder):
+    """The transistor mixer through the mixer bench's own deck and post-script."""
+    with open(os.path.join(ROOT, "benches/mixer.sp")) as handle:
+        mixer_folder = simulate(folder, "mixer", handle.read())
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches/mixer.py")], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=mixer_folder), capture_output=True, text=True)
+    with open(os.path.join(mixer_folder, "post.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"mixer post-script failed: {result.stderr.strip()}")
+    gains = [float(value) for name, _, value in (line.partition(" = ") for line in result.stdout.splitlines())
+             if name == "gain_db"]
+    if len(gains) != 2:
+        raise measure.MeasureError("mixer post-script gave no gain for I and Q")
+    return gains
 
 
 # the bench
 
-def fit_ota(folder):
-    op = read_op(folder)
-    columns = ["v(out_p)", "v(out_n)", "i(vdrive_p)", "i(vdrive_n)"]
-    drive_p = measure.read_complex_table(os.path.join(folder, "drive_p.dat"), columns)
-    drive_n = measure.read_complex_table(os.path.join(folder, "drive_n.dat"), columns)
-    cmfb = measure.read_complex_table(os.path.join(folder, "cmfb.dat"), ["v(out_p)", "v(out_n)"])
-    frequency = drive_p["scale"]
-    if drive_n["scale"].size != frequency.size or cmfb["scale"].size != frequency.size:
-        raise measure.MeasureError("OTA AC runs differ in their sweeps")
-
-    # one input driven at a time; the differential drive is half the difference, the common
-    # drive the sum, and the current into an input is minus its source's current
-    differential = {name: (drive_p[name] - drive_n[name]) / 2 for name in columns}
-    common = {name: drive_p[name] + drive_n[name] for name in columns}
-    response = differential["v(out_p)"] - differential["v(out_n)"]
-    gain, pole1, pole2, pole3, zero, feedforward, gain_error = fit_open_loop(frequency, response)
-    into_p_common = -common["i(vdrive_p)"]
-    cin_cm = fit_capacitance(frequency, into_p_common)
-    # with in_p at +1/2 and in_n at -1/2, in_p takes Ycm/2 to vss and Ydm across
-    cin_dm = fit_capacitance(frequency, -differential["i(vdrive_p)"] - 0.5 * into_p_common)
-    cm_gain, cm_pole = fit_cmfb(cmfb["scale"], (cmfb["v(out_p)"] + cmfb["v(out_n)"]) / 2)
-
-    return {
-        "input_level": (op["v(in_p)"] + op["v(in_n)"]) / 2,
-        "output_common": (op["v(out_p)"] + op["v(out_n)"]) / 2,
-        "offset": op["v(in_p)"] - op["v(in_n)"],
-        "sink_p": -op["i(vdrive_p)"],
-        "sink_n": -op["i(vdrive_n)"],
-        "gain": gain, "pole1": pole1, "pole2": pole2, "pole3": pole3, "zero": zero, "feedforward": feedforward,
-        "gain_fit_error": gain_error,
-        "cin_cm": cin_cm, "cin_dm": cin_dm, "cm_gain": cm_gain, "cm_pole": cm_pole,
-    }
+def operating_point(op):
+    """The TIA's operating point, with the output levels of the open-loop runs on a grid through it."""
+    out0 = (op["v(out_p)"] + op["v(out_n)"]) / 2
+    pull0 = op[PULL]
+    vid0 = op["v(in_p)"] - op["v(in_n)"]
+    input_level = (op["v(in_p)"] + op["v(in_n)"]) / 2
+    # output levels on a grid through the operating point
+    below = math.floor((out0 - OUTPUT_LOW) / OUTPUT_STEP + 1e-9)
+    above = math.floor((OUTPUT_HIGH - out0) / OUTPUT_STEP + 1e-9)
+    output_low, output_high = out0 - below * OUTPUT_STEP, out0 + above * OUTPUT_STEP
+    return out0, pull0, vid0, input_level, output_low, output_high
 
 
 def main(folder):
@@ -648,137 +679,151 @@ def main(folder):
     for path in OSDI:
         if not os.path.exists(os.path.join(ROOT, path)):
             raise measure.MeasureError(f"{path} missing: run make model")
+    kit_osdi()
     vddlo = measure.corner_value("SIGNOFF_VDDLO")
-    recorded = recorded_iip3(os.path.join(ROOT, RECORD), corner)
+    try:
+        recorded, recorded_kind = record.current_iip3(corner)
+        recorded_error = None
+    except record.RecordError as error:
+        recorded, recorded_kind, recorded_error = None, None, str(error)
 
-    # OTA: AC runs and operating point
-    ota_folder = simulate(os.path.join(folder, "ota_ac"), "ota_ac", OTA_AC)
-    ota = fit_ota(ota_folder)
-    input_level = ota["input_level"]
+    # OTA: operating point and AC runs in the TIA's own network
+    ota_folder = simulate(os.path.join(folder, "ota_ac"), "ota_ac",
+                          fill(OTA_AC, cards="", ota=TRANSISTOR_OTA, inner=" ".join([PULL] + FIRST),
+                               first=" ".join(FIRST)))
+    op = read_op(ota_folder)
+    out0, pull0, vid0, input_level, output_low, output_high = operating_point(op)
 
-    # OTA: open-loop DC transfer around its offset, for the limits
-    span = 4.0 / ota["gain"]
-    dc_folder = simulate(os.path.join(folder, "ota_dc"), "ota_dc", fill(OTA_DC, 
-        input_level=input_level, sweep_low=(ota["offset"] - span) / 2, sweep_high=(ota["offset"] + span) / 2, sweep_step=span / 2000))
-    transfer = measure.read_table(os.path.join(dc_folder, "transfer.dat"), ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"])
-    offset, dc_gain, swing_up, swing_down, sharpness, limit_error = fit_limits(
-        transfer["v(in_p)"] - transfer["v(in_n)"], transfer["v(out_p)"], transfer["v(out_n)"], ota["cm_gain"])
+    # OTA amplifier: open-loop DC, the outputs and pull swept around the operating point
+    gain = abs(ota_ac_runs(ota_folder)["drive"]["i"][0]) / 2
+    span = 2 * OUTPUT_WINDOW / gain
+    sweeps, names = [], []
+    for index in range(-PULL_STEPS, PULL_STEPS + 1):
+        name = f"ota_dc_{index + PULL_STEPS}.dat"
+        names.append(name)
+        sweeps.append(fill(OTA_DC_SWEEP, pull=pull0 + index * PULL_STEP, name=name,
+                           low=(vid0 - span) / 2, high=(vid0 + span) / 2, step=span / INPUT_STEPS,
+                           output_low=output_low, output_high=output_high + OUTPUT_STEP / 2, output_step=OUTPUT_STEP))
+    dc_folder = simulate(os.path.join(folder, "ota_dc"), "ota_dc", fill(
+        OTA_DC, input_level=input_level, pull=pull0, output=out0, sweeps="\n".join(sweeps)))
+
+    # CMFB: DC with pull held, AC with pull free
+    levels = dict(in_p=op["v(in_p)"], in_n=op["v(in_n)"], output=out0)
+    cmfb_dc_folder = simulate(os.path.join(folder, "cmfb_dc"), "cmfb_dc", fill(
+        CMFB_DC, output_low=out0 - 4 * CMFB_SPAN, output_high=out0 + 4 * CMFB_SPAN + 1e-4, output_step=CMFB_SPAN / 10,
+        pull_low=pull0 - PULL_STEP, pull_high=pull0 + PULL_STEP + 1e-5, pull_step=PULL_STEP / 2, pull=pull0, **levels))
+    cmfb_ac_folder = simulate(os.path.join(folder, "cmfb_ac"), "cmfb_ac", fill(CMFB_AC, **levels))
+
+    try:
+        ota, ota_fit, ota_figures = fit_ota(ota_folder, dc_folder, names, cmfb_dc_folder, cmfb_ac_folder)
+    except fit.FitError as error:
+        raise measure.MeasureError(f"OTA fit: {error}") from None
 
     # switch: conductance against overdrive with its source at the input level
     sweep_top = max(1.4, vddlo + 0.1)
-    switch_folder = simulate(os.path.join(folder, "switch"), "switch", fill(SWITCH_DC, 
-        vddlo=vddlo, rf_level=input_level + SWITCH_STEP, x_level=input_level - SWITCH_STEP,
+    switch_folder = simulate(os.path.join(folder, "switch"), "switch", fill(
+        SWITCH_DC, vddlo=vddlo, rf_level=input_level + SWITCH_STEP, x_level=input_level - SWITCH_STEP,
         input_level=input_level, sweep_top=sweep_top))
     sweep = measure.read_table(os.path.join(switch_folder, "switch.dat"), ["v(xcore.g_ip)", "i(vx_ip)"])
-    overdrive = sweep["v(xcore.g_ip)"] - input_level
-    measured = np.abs(sweep["i(vx_ip)"]) / (2 * SWITCH_STEP)
-    k, threshold, slope, conductance_error = fit_conductance(overdrive, measured)
+    try:
+        switch, conductance_error = fit.fit_conductance(sweep["v(xcore.g_ip)"] - input_level,
+                                                        np.abs(sweep["i(vx_ip)"]) / (2 * SWITCH_STEP))
+    except fit.FitError as error:
+        raise measure.MeasureError(f"switch fit: {error}") from None
 
     # core: gate waveforms at the corner
-    core_folder = simulate(os.path.join(folder, "core"), "core", fill(CORE_TRAN, 
-        vddlo=vddlo, input_level=input_level, stop=CORE_PERIODS * PERIOD_LO * 1.0001))
+    core_folder = simulate(os.path.join(folder, "core"), "core", fill(
+        CORE_TRAN, vddlo=vddlo, input_level=input_level, stop=CORE_PERIODS * PERIOD_LO * 1.0001))
     core = measure.read_table(os.path.join(core_folder, "core.dat"), [f"v(xfront.xcore.{gate})" for gate in GATES])
     gates, levels = [], {}
     for gate in GATES:
-        time, value = gate_period(core["scale"], core[f"v(xfront.xcore.{gate})"], PERIOD_LO, CORE_PERIODS)
-        levels[gate] = high_level(value)
-        gates.append(fourier_source(f"bgate_{gate[2:]}", gate, value, PERIOD_LO))
+        try:
+            _, value = fit.gate_period(core["scale"], core[f"v(xfront.xcore.{gate})"], PERIOD_LO, CORE_PERIODS,
+                                       SETTLED_GATE)
+            gates.append(fourier_source(f"bgate_{gate[2:]}", gate, value, PERIOD_LO))
+        except fit.FitError as error:
+            raise measure.MeasureError(f"{gate}: {error}") from None
+        levels[gate] = fit.high_level(value)
 
-    # the fitted model
-    switch = {"k": k, "vt": threshold, "slope": slope}
-    # the model's common mode with vcm at zero, so that it settles where the transistors' does
-    cm_offset = ota["output_common"] * (1 + ota["cm_gain"]) - ota["cm_gain"] * 0.3
-    model_ota = {
-        "gain": ota["gain"], "pole1": ota["pole1"], "pole2": ota["pole2"], "pole3": ota["pole3"],
-        "zero": ota["zero"], "feedforward": ota["feedforward"],
-        "swing_up": swing_up, "swing_down": swing_down, "sharpness": sharpness,
-        "cm_gain": ota["cm_gain"], "cm_pole": ota["cm_pole"], "cm_offset": cm_offset,
-        "cin_cm": max(ota["cin_cm"], 0.0), "cin_dm": max(ota["cin_dm"], 0.0),
-        "sink_p": ota["sink_p"], "sink_n": ota["sink_n"],
-    }
-    top = fill(MODEL_TOP, switch=card(switch), ota=card(model_ota), gates="\n".join(gates))
+    # the model OTA in the OTA's own AC block run
+    cards = fill(MODEL_CARDS, switch=card(switch), ota=card(ota))
+    check_folder = simulate(os.path.join(folder, "ota_ac_model"), "ota_ac_model",
+                            fill(OTA_AC, cards=cards, ota=MODEL_OTA, inner="", first=""), model=True)
+    try:
+        check = check_ota(check_folder, ota_fit["runs"], ota_fit["crossover"])
+    except fit.FitError as error:
+        raise measure.MeasureError(f"model OTA: {error}") from None
 
     # model runs
+    top = fill(MODEL_TOP, switch=card(switch), ota=card(ota), gates="\n".join(gates))
     saves = " ".join(f"v(xdut.{gate})" for gate in GATES)
-    high_folder = simulate(os.path.join(folder, "model_20mhz"), "model_20mhz", fill(MODEL_TONE, 
-        offset_mhz=20, top=top, frequency=LO + IF_HIGH, stop="105n", start="0", name="model_20mhz", saves=saves), model=True)
+    high_folder = simulate(os.path.join(folder, "model_20mhz"), "model_20mhz", fill(
+        MODEL_TONE, offset_mhz=20, top=top, frequency=LO + IF_HIGH, stop="105n", start="0", name="model_20mhz",
+        saves=saves), model=True)
     model_high, high_run = channel_gains(high_folder, "model_20mhz", IF_HIGH, SETTLE_HIGH, SHIFT_HIGH, SETTLED_HIGH_DB)
     worst_level = 0.0
+    replayed_run = measure.read_table(os.path.join(high_folder, "model_20mhz.dat"), [f"v(xdut.{g})" for g in GATES])
     for gate in GATES:
-        start = SETTLE_HIGH
-        stop = start + 10 * PERIOD_LO
-        grid = np.linspace(start, stop, 4001)
-        replayed = high_level(np.interp(grid, high_run["scale"], measure.read_table(
-            os.path.join(high_folder, "model_20mhz.dat"), [f"v(xdut.{gate})"])[f"v(xdut.{gate})"]))
+        grid = np.linspace(SETTLE_HIGH, SETTLE_HIGH + 10 * PERIOD_LO, 4001)
+        replayed = fit.high_level(np.interp(grid, high_run["scale"], replayed_run[f"v(xdut.{gate})"]))
         worst_level = max(worst_level, abs(replayed - levels[gate]))
     if worst_level > HIGH_LEVEL_LIMIT:
         raise measure.MeasureError(f"model gate high level is {1e3 * worst_level:.1f} mV from the core's block run")
 
-    low_folder = simulate(os.path.join(folder, "model_1mhz"), "model_1mhz", fill(MODEL_TONE, 
-        offset_mhz=1, top=top, frequency=LO + IF_LOW, stop="1150n", start="90n", name="model_1mhz", saves=""), model=True)
+    low_folder = simulate(os.path.join(folder, "model_1mhz"), "model_1mhz", fill(
+        MODEL_TONE, offset_mhz=1, top=top, frequency=LO + IF_LOW, stop="1150n", start="90n", name="model_1mhz",
+        saves=""), model=True)
     model_low, _ = channel_gains(low_folder, "model_1mhz", IF_LOW, SETTLE_LOW, SHIFT_LOW, SETTLED_LOW_DB)
 
     tones_folder = simulate(os.path.join(folder, "model_twotone"), "twotone", fill(MODEL_TWOTONE, top=top), model=True)
     iip3 = model_iip3(tones_folder)
+    swing_low, swing_high = output_range(tones_folder, "twotone.dat")
 
-    # transistor mixer, the mixer bench's own deck and post-script
-    with open(os.path.join(ROOT, "benches/mixer.sp")) as handle:
-        mixer_folder = simulate(os.path.join(folder, "mixer"), "mixer", handle.read())
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches/mixer.py")], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=mixer_folder), capture_output=True, text=True)
-    with open(os.path.join(mixer_folder, "post.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"mixer post-script failed: {result.stderr.strip()}")
-    transistor = []
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name == "gain_db":
-            transistor.append(float(value))
-    if len(transistor) != 2:
-        raise measure.MeasureError("mixer post-script gave no gain for I and Q")
+    transistor = transistor_gains(os.path.join(folder, "mixer"))
 
     # figures
     for gain in model_high:
         measure.figure("model_gain_db", gain)
     for gain in transistor:
         measure.figure("transistor_gain_db", gain)
-    measure.figure("gain_error_db", max(abs(m - t) for m, t in zip(model_high, transistor)))
+    measure.figure("gain_error_db", gain_error(model_high, transistor))
     for gain in model_low:
         measure.figure("model_gain_1mhz_db", gain)
-    measure.figure("if_droop_db", max(abs(high - low) for high, low in zip(model_high, model_low)))
+    measure.figure("if_droop_db", if_droop(model_high, model_low))
     measure.figure("iip3_dbm", iip3)
-    measure.figure("recorded_iip3_dbm", recorded)
-    measure.figure("iip3_difference_db", iip3 - recorded)
+    if recorded_error is None:
+        measure.figure("recorded_iip3_dbm", recorded)
+        measure.figure("iip3_agreement_db", abs(iip3 - recorded))
+        print(f"model: recorded transistor IIP3 at {corner} is a {recorded_kind}")
+    else:
+        print(f"model: no iip3_agreement_db: {recorded_error}", file=sys.stderr)
+    measure.figure("twotone_output_low_v", swing_low)
+    measure.figure("twotone_output_high_v", swing_high)
 
     measure.figure("input_level_v", input_level)
     measure.figure("sink_p_ua", 1e6 * ota["sink_p"])
     measure.figure("sink_n_ua", 1e6 * ota["sink_n"])
-    measure.figure("switch_k_ms_per_v", 1e3 * k)
-    measure.figure("switch_vt_v", threshold)
-    measure.figure("switch_slope_mv", 1e3 * slope)
+    measure.figure("switch_k_ms_per_v", 1e3 * switch["k"])
+    measure.figure("switch_vt_v", switch["vt"])
+    measure.figure("switch_slope_mv", 1e3 * switch["slope"])
     measure.figure("switch_fit_error_pct", 100 * conductance_error)
     for gate in GATES:
         measure.figure(f"gate_high_{gate[2:]}_v", levels[gate])
     measure.figure("gate_level_error_mv", 1e3 * worst_level)
-    measure.figure("ota_gain_db", 20 * math.log10(ota["gain"]))
-    measure.figure("ota_pole1_khz", 1e-3 * ota["pole1"])
-    measure.figure("ota_pole2_mhz", 1e-6 * ota["pole2"])
-    measure.figure("ota_pole3_mhz", 1e-6 * ota["pole3"])
-    measure.figure("ota_zero_mhz", 1e-6 * ota["zero"])
-    measure.figure("ota_feedforward_mhz", 1e-6 * ota["feedforward"])
-    measure.figure("ota_gain_fit_error_pct", 100 * ota["gain_fit_error"])
-    measure.figure("cin_cm_pf", 1e12 * ota["cin_cm"])
-    measure.figure("cin_dm_pf", 1e12 * ota["cin_dm"])
-    measure.figure("cm_gain", ota["cm_gain"])
-    measure.figure("cm_pole_mhz", 1e-6 * ota["cm_pole"])
-    measure.figure("output_common_v", ota["output_common"])
-    measure.figure("ota_offset_uv", 1e6 * offset)
-    measure.figure("swing_up_v", swing_up)
-    measure.figure("swing_down_v", swing_down)
-    measure.figure("limit_sharpness", sharpness)
-    measure.figure("ota_dc_gain_db", 20 * math.log10(dc_gain))
-    measure.figure("limit_fit_error_pct", 100 * limit_error)
+    for name in ["gm1", "g1", "gm6", "gm8", "go", "gmc", "gp"]:
+        measure.figure(f"ota_{name}_ms", 1e3 * ota[name])
+    measure.figure("ota_f1_mhz", 1e-6 * ota["f1"])
+    for name in ["cgd1", "cm", "co", "cp", "cmc"]:
+        measure.figure(f"ota_{name}_pf", 1e12 * ota[name])
+    measure.figure("ota_rz_kohm", 1e-3 * ota["rz"])
+    for name in ["gm6_x2", "gm6_x3", "gm6_v", "gm6_x2v", "gm6_v2", "gm8_c2", "gm8_c3", "gm8_v", "gm8_c2v", "gm8_v2",
+                 "go_v2", "go_v3"]:
+        measure.figure(f"ota_{name}", ota[name])
+    # a complex pair is printed once, as its magnitude
+    for pole in sorted((pole for pole in ota_fit["poles"] if pole.imag >= 0), key=abs):
+        measure.figure("ota_pole_mhz", abs(pole) / 1e6)
+    for name, value in {**ota_figures, **check}.items():
+        measure.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,4 @@
-// Gurquad OTA macromodel: differential gain with the dominant pole and the RZ zero,
-// the output pole, the pole of RZ and the feedforward zero,
-// output limits around the common mode, a CMFB loop of its own gain and pole,
-// input capacitance and the DC input sinks.
+// Gurquad OTA macromodel, two half circuits around the operating point of the block runs
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -9,53 +6,73 @@
 module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     inout in_p, in_n, out_p, out_n, vcm, vss;
     electrical in_p, in_n, out_p, out_n, vcm, vss;
-    electrical first, second, third, common;
+    electrical lag, first_p, first_n, zero_p, zero_n, pull;
 
-    // differential gain, poles and zeros (Hz; a negative zero lies in the right half plane)
-    parameter real gain = 1000 from (0:inf);
-    parameter real pole1 = 1e5 from (0:inf);
-    parameter real pole2 = 1e8 from (0:inf);
-    parameter real pole3 = 1e9 from (0:inf);
-    parameter real zero = 1e9 exclude 0;
-    parameter real feedforward = -1e10 exclude 0;
-
-    // swing of each output above and below its common mode before it limits
-    parameter real swing_up = 0.5 from (0:inf);
-    parameter real swing_down = 0.5 from (0:inf);
-    parameter real sharpness = 1 from [1:inf);
-
-    // CMFB loop gain and pole, and the common mode it settles at with vcm at zero
-    parameter real cm_gain = 10 from (0:inf);
-    parameter real cm_pole = 1e7 from (0:inf);
-    parameter real cm_offset = 0;
-
-    // input capacitance, each input to vss and between the inputs
+    // input capacitance, each input to vss and between the inputs, and the DC input sinks
     parameter real cin_cm = 0 from [0:inf);
     parameter real cin_dm = 0 from [0:inf);
-
-    // DC sinks from each input
     parameter real sink_p = 0;
     parameter real sink_n = 0;
 
-    real half, sense;
+    // first stage: input transconductance with its lag, offset, output conductance, and the input
+    // pair's gate-drain capacitance
+    parameter real gm1 = 0.02 from (0:inf);
+    parameter real f1 = 1e9 from (0:inf);
+    parameter real offset = 0;
+    parameter real g1 = 1e-3 from (0:inf);
+    parameter real cgd1 = 0 from [0:inf);
 
-    // a tanh limit of adjustable sharpness: x (tanh(v)/v)^(1/n) with v = |x/swing|^n,
-    // which is tanh itself at n = 1 and keeps the middle straighter above it
-    analog function real limited;
-        input x, up, down, sharpness;
-        real x, up, down, sharpness;
-        real swing, w, v;
-        begin
-            swing = (x > 0) ? up : down;
-            w = x*x/(swing*swing);
-            // pow() is kept away from zero, where its derivative is not finite
-            if (w < 1e-12)
-                limited = x;
-            else begin
-                v = pow(w, sharpness/2);
-                limited = x*pow(tanh(v)/v, 1/sharpness);
-            end
-        end
+    // Miller compensation, rz in series with cm
+    parameter real rz = 1e3 from [0:inf);
+    parameter real cm = 8e-12 from (0:inf);
+
+    // output node: level and sourced current at the operating point, capacitance, and the CMFB's
+    // sense resistors (one a side)
+    parameter real out0 = 0.3;
+    parameter real i0 = 0;
+    parameter real co = 1e-12 from [0:inf);
+    parameter real rs = 1e4 from (0:inf);
+
+    // second stage, in the first stage's swing x and the output's swing v
+    parameter real gm6 = 5e-3;
+    parameter real gm6_x2 = 0;
+    parameter real gm6_x3 = 0;
+    parameter real gm6_v = 0;
+    parameter real gm6_x2v = 0;
+    parameter real gm6_v2 = 0;
+
+    // pull-down, in the CMFB's swing c at its gate and the output's swing v
+    parameter real gm8 = 2e-3;
+    parameter real gm8_c2 = 0;
+    parameter real gm8_c3 = 0;
+    parameter real gm8_v = 0;
+    parameter real gm8_c2v = 0;
+    parameter real gm8_v2 = 0;
+
+    // output conductance of the three devices together
+    parameter real go = 1e-4;
+    parameter real go_v2 = 0;
+    parameter real go_v3 = 0;
+
+    // CMFB: transconductance from the sensed common mode, its output conductance and capacitance,
+    // the Miller capacitors from the pull-down gates to each output, and the sensed level at balance
+    parameter real gmc = 1e-4 from (0:inf);
+    parameter real gp = 1e-5 from (0:inf);
+    parameter real cp = 0 from [0:inf);
+    parameter real cmc = 0 from [0:inf);
+    parameter real cm_offset = 0;
+
+    real sense, c;
+
+    // current a half circuit sinks at its output, from the swings of its first stage and output
+    analog function real sunk;
+        input x, c, v, gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2,
+              gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3;
+        real x, c, v, gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2,
+             gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3;
+        sunk = x*(gm6 + gm6_x2*x + gm6_x3*x*x + gm6_v*v + gm6_x2v*x*v + gm6_v2*v*v)
+               + c*(gm8 + gm8_c2*c + gm8_c3*c*c + gm8_v*v + gm8_c2v*c*v + gm8_v2*v*v)
+               + v*(go + go_v2*v + go_v3*v*v);
     endfunction
 
     analog begin
@@ -64,21 +81,31 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
         I(in_n, vss) <+ sink_n + cin_cm*ddt(V(in_n, vss));
         I(in_p, in_n) <+ cin_dm*ddt(V(in_p, in_n));
 
-        // poles and zeros, as unit-conductance state nodes
-        I(first, vss) <+ V(first, vss) + ddt(V(first, vss))/(2*`M_PI*pole1) - gain*V(in_p, in_n);
-        I(second, vss) <+ V(second, vss) + ddt(V(second, vss))/(2*`M_PI*pole2)
-                          - V(first, vss) - ddt(V(first, vss))/(2*`M_PI*zero);
-        I(third, vss) <+ V(third, vss) + ddt(V(third, vss))/(2*`M_PI*pole3)
-                         - V(second, vss) - ddt(V(second, vss))/(2*`M_PI*feedforward);
+        // first stage: in_p rising lowers first_p, which lowers the current out_p sinks.
+        // The gate-drain current enters first_p alone: the input admittance above already holds
+        // what it draws from the input.
+        I(lag, vss) <+ V(lag, vss) + ddt(V(lag, vss))/(2*`M_PI*f1) - (V(in_p, in_n) - offset);
+        I(first_p, vss) <+ gm1*V(lag, vss)/2 + g1*V(first_p, vss) - cgd1*ddt(V(in_p, vss) - V(first_p, vss));
+        I(first_n, vss) <+ -gm1*V(lag, vss)/2 + g1*V(first_n, vss) - cgd1*ddt(V(in_n, vss) - V(first_n, vss));
 
-        // CMFB on the sensed output common mode
+        // Miller compensation
+        I(first_p, zero_p) <+ V(first_p, zero_p)/rz;
+        I(zero_p, out_p) <+ cm*ddt(V(zero_p, out_p));
+        I(first_n, zero_n) <+ V(first_n, zero_n)/rz;
+        I(zero_n, out_n) <+ cm*ddt(V(zero_n, out_n));
+
+        // CMFB, with V(pull) the swing of the pull-down gates
         sense = (V(out_p, vss) + V(out_n, vss))/2;
-        I(common, vss) <+ V(common, vss) + ddt(V(common, vss))/(2*`M_PI*cm_pole)
-                          - cm_offset - cm_gain*(V(vcm, vss) - sense);
+        c = V(pull, vss);
+        I(pull, vss) <+ gp*c + cp*ddt(c) - gmc*(sense - V(vcm, vss) - cm_offset);
+        I(pull, out_p) <+ cmc*ddt(V(pull, out_p));
+        I(pull, out_n) <+ cmc*ddt(V(pull, out_n));
 
-        // outputs, each limited on its own side of the common mode
-        half = V(third, vss)/2;
-        V(out_p, vss) <+ V(common, vss) + limited(half, swing_up, swing_down, sharpness);
-        V(out_n, vss) <+ V(common, vss) + limited(-half, swing_up, swing_down, sharpness);
+        // outputs
+        I(out_p, vss) <+ -i0 + co*ddt(V(out_p, vss)) + sunk(V(first_p, vss), c, V(out_p, vss) - out0,
+            gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2, gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3);
+        I(out_n, vss) <+ -i0 + co*ddt(V(out_n, vss)) + sunk(V(first_n, vss), c, V(out_n, vss) - out0,
+            gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2, gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3);
+        I(out_p, out_n) <+ V(out_p, out_n)/(2*rs);
     end
 endmodule

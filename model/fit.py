@@ -1,0 +1,411 @@
+"""Fits of the Verilog-A switch and OTA to their block runs, each with the residual it is held to."""
+
+import math
+
+import numpy as np
+from scipy import optimize
+
+
+class FitError(Exception):
+    pass
+
+
+# bounds a fit must meet
+OPEN_LOOP_GAIN = 0.05
+OPEN_LOOP_PHASE_DEG = 3.0
+CROSSOVER_SHARE = 2.0
+SWITCH_CONDUCTANCE = 0.03
+OUTPUT_STAGE = 0.01
+CMFB_RESPONSE = 0.05
+IDENTIFIED = 0.05
+POLE_SEPARATION = 0.05
+
+
+def identification(jacobian, residual, names, bound=IDENTIFIED):
+    """Standard error of each parameter of a least-squares fit from its Jacobian and residual.
+
+    The parameters must be scaled so that one unit is their whole size (logarithms, or a
+    column already multiplied by its largest value), so that the errors compare with bound."""
+    jacobian = np.asarray(jacobian, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    freedom = residual.size - jacobian.shape[1]
+    if freedom <= 0:
+        raise FitError("fewer points than parameters")
+    normal = jacobian.T @ jacobian
+    if not np.all(np.isfinite(normal)) or np.linalg.matrix_rank(normal) < normal.shape[0]:
+        raise FitError("parameters not identified: " + ", ".join(
+            name for name, column in zip(names, jacobian.T) if not np.any(column)) or "a combination of them")
+    variance = np.sum(residual ** 2) / freedom
+    errors = np.sqrt(np.abs(np.diag(np.linalg.inv(normal))) * variance)
+    loose = [f"{name} ({100 * error:.1f} %)" for name, error in zip(names, errors) if not error <= bound]
+    if loose:
+        raise FitError("parameters not identified: " + ", ".join(loose))
+    return dict(zip(names, errors))
+
+
+# switch conductance
+
+def conductance(overdrive, k, threshold, slope):
+    """g(V) = k s ln(1 + exp((V - Vt)/s)), as in the switch's Verilog-A."""
+    return k * slope * np.logaddexp(0.0, (np.asarray(overdrive) - threshold) / slope)
+
+
+def fit_conductance(overdrive, measured, floor=0.05, bound=SWITCH_CONDUCTANCE):
+    """k, Vt and s of the conductance curve, weighted so that the conducting part counts most.
+
+    The error is the largest miss over the upper half of the curve, relative to its top."""
+    overdrive = np.asarray(overdrive, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if overdrive.size < 10 or not np.all(np.isfinite(measured)) or measured.max() <= 0:
+        raise FitError("conductance sweep is empty or not finite")
+    top = measured.max()
+    keep = measured > 1e-3 * top
+    if keep.sum() < 10:
+        raise FitError("conductance sweep never conducts")
+    voltage, value = overdrive[keep], measured[keep]
+    weight = 1.0 / (value + floor * top)
+
+    upper = value > 0.5 * top
+    slope0, intercept0 = np.polyfit(voltage[upper], value[upper], 1)
+    start = [slope0, -intercept0 / slope0, 0.05]
+
+    def residual(parameters):
+        return weight * (conductance(voltage, *parameters) - value)
+
+    result = optimize.least_squares(residual, start, bounds=([0, -1, 1e-3], [np.inf, 2, 0.5]),
+                                    x_scale=[slope0, 0.1, 0.01])
+    if not result.success:
+        raise FitError(f"conductance fit failed: {result.message}")
+    k, threshold, slope = result.x
+    error = float(np.max(np.abs(conductance(voltage, k, threshold, slope) - value)[upper]) / top)
+    if error > bound:
+        raise FitError(f"switch conductance misses by {100 * error:.2f} %, more than {100 * bound:g} %")
+    return {"k": float(k), "vt": float(threshold), "slope": float(slope)}, error
+
+
+def fit_capacitance(frequency, admittance, band):
+    """Capacitance that best carries the imaginary part of an admittance over a band, and its
+    largest relative miss there."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    if keep.sum() < 3:
+        raise FitError("admittance sweep misses the fit band")
+    omega = 2 * math.pi * frequency[keep]
+    susceptance = admittance[keep].imag
+    capacitance = float(np.sum(omega * susceptance) / np.sum(omega * omega))
+    if capacitance == 0:
+        raise FitError("admittance has no capacitance in the fit band")
+    error = float(np.max(np.abs(omega * capacitance - susceptance)) / np.max(np.abs(susceptance)))
+    return capacitance, error
+
+
+# OTA output stage
+
+OUTPUT_TERMS = {
+    "gm6": (1, 0, 0), "gm6_x2": (2, 0, 0), "gm6_x3": (3, 0, 0),
+    "gm6_v": (1, 0, 1), "gm6_x2v": (2, 0, 1), "gm6_v2": (1, 0, 2),
+    "gm8": (0, 1, 0), "gm8_c2": (0, 2, 0), "gm8_c3": (0, 3, 0),
+    "gm8_v": (0, 1, 1), "gm8_c2v": (0, 2, 1), "gm8_v2": (0, 1, 2),
+    "go": (0, 0, 1), "go_v2": (0, 0, 2), "go_v3": (0, 0, 3),
+}
+
+
+def sunk(coefficients, x, c, v):
+    """Current a half circuit sinks at its output beyond its operating point, as in the Verilog-A."""
+    total = 0.0
+    for name, (i, j, k) in OUTPUT_TERMS.items():
+        total = total + coefficients[name] * x ** i * c ** j * v ** k
+    return total
+
+
+def fit_output_stage(x, c, v, current, window, bound=OUTPUT_STAGE):
+    """The output stage's polynomial from the open-loop DC run of both halves.
+
+    x is the first stage's swing at the second stage's gate, c the pull-down gates' swing and v
+    the output's swing, each from the operating point; current is the current sunk at the output.
+    Only points whose current lies within window of the operating point's are fitted, and the
+    result fails when its RMS miss passes bound times window or a term is not identified."""
+    x, c, v, current = (np.asarray(array, dtype=float).ravel() for array in (x, c, v, current))
+    if not (x.size == c.size == v.size == current.size) or x.size == 0:
+        raise FitError("output-stage sweep columns differ in length")
+    if not np.all(np.isfinite(np.concatenate([x, c, v, current]))):
+        raise FitError("output-stage sweep is not finite")
+    centre = np.argmin(x ** 2 + c ** 2 + v ** 2)
+    if x[centre] ** 2 + c[centre] ** 2 + v[centre] ** 2 > 1e-6:
+        raise FitError("output-stage sweep does not pass through its operating point")
+    keep = np.abs(current - current[centre]) <= window
+    names = list(OUTPUT_TERMS)
+    columns = [x[keep] ** i * c[keep] ** j * v[keep] ** k for i, j, k in OUTPUT_TERMS.values()]
+    basis = np.column_stack([np.ones(keep.sum())] + columns)
+    if keep.sum() <= 4 * basis.shape[1]:
+        raise FitError(f"output-stage sweep has only {keep.sum()} points in its window")
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0):
+        raise FitError("output-stage terms not identified: " + ", ".join(
+            name for name, size in zip(["i0"] + names, scale) if size == 0))
+    solution, _, _, _ = np.linalg.lstsq(basis / scale, current[keep], rcond=None)
+    residual = basis / scale @ solution - current[keep]
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if rms > bound * window:
+        raise FitError(f"output stage misses by {1e6 * rms:.2f} uA RMS, more than {100 * bound:g} % of its window")
+    # each term's standard error at the edge of the sweep, as a share of the window
+    identification(basis / scale, residual / window, ["i0"] + names, bound=OUTPUT_STAGE)
+    coefficients = dict(zip(names, solution[1:] / scale[1:]))
+    return float(solution[0] / scale[0]), coefficients, rms, int(keep.sum())
+
+
+# OTA linear half circuit
+
+OPEN_LOOP_PARAMETERS = ["gm1", "f1", "g1", "cgd1", "cm", "rz", "co"]
+
+
+def half_circuit(parameters, fixed, frequency):
+    """Small-signal half circuit of the OTA model: the first-stage swing and the output current
+    for a unit differential drive vd = vid/2 at the input and for a unit output swing vo.
+
+    Returns (x per vd, x per vo, i per vd, i per vo), with i the current out of the output."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    gm1, f1, g1, cgd1, cm, rz, co = (parameters[name] for name in OPEN_LOOP_PARAMETERS)
+    miller = s * cm / (1 + s * cm * rz)
+    first = g1 + s * cgd1 + miller
+    drive = -gm1 / (1 + s / (2 * math.pi * f1)) + s * cgd1
+    output = fixed["go"] + 1 / fixed["rs"] + s * (co + fixed["cmc"])
+    x_drive, x_output = drive / first, miller / first
+    gain = miller - fixed["gm6"]
+    return x_drive, x_output, gain * x_drive, gain * x_output - output - miller
+
+
+def loaded_gain(parameters, fixed, frequency, load):
+    """Open-loop gain vo/vd of the half circuit into a load admittance."""
+    _, _, i_drive, i_output = half_circuit(parameters, fixed, frequency)
+    return i_drive / (np.asarray(load) - i_output)
+
+
+def fit_open_loop(frequency, drive, output, fixed, top):
+    """The half circuit's first stage, Miller compensation and output capacitance.
+
+    drive and output are dicts of complex arrays from two AC runs, one with a unit differential
+    half drive at the inputs and one with the outputs driven: 'v' the output swing, 'x' the
+    first stage's swing and 'i' the current out of the output. Points up to top are fitted."""
+    frequency = np.asarray(frequency, dtype=float)
+    keep = frequency <= top
+    if keep.sum() < 20:
+        raise FitError("open-loop sweep has too few points below its fit limit")
+    runs = []
+    for run in (drive, output):
+        arrays = [np.asarray(run[key], dtype=complex)[keep] for key in ("v", "x", "i")]
+        if not all(np.all(np.isfinite(array)) and np.all(array != 0) for array in arrays):
+            raise FitError("open-loop sweep is not finite or has a zero")
+        runs.append(arrays)
+    (v_drive, x_drive, i_drive), (v_output, x_output, i_output) = runs
+    band = frequency[keep]
+
+    def unpack(logs):
+        return dict(zip(OPEN_LOOP_PARAMETERS, np.exp(logs)))
+
+    def residual(logs):
+        xd, xo, idr, io = half_circuit(unpack(logs), fixed, band)
+        ratios = [(xd + xo * v_drive) / x_drive, xo * v_output / x_output,
+                  (idr + io * v_drive) / i_drive, io * v_output / i_output]
+        logs_ratio = np.log(np.concatenate(ratios))
+        return np.concatenate([logs_ratio.real, logs_ratio.imag])
+
+    # the first stage's gain and the Miller capacitor from the lowest frequencies
+    gain1 = abs(x_drive[0] + 0j)
+    low = (x_output[0] / v_output[0]).imag / (2 * math.pi * band[0])
+    best = None
+    for conductance1 in [0.3e-3, 1e-3, 3e-3]:
+        for capacitance in [0.3e-12, 3e-12]:
+            for pole in [3e8, 3e9]:
+                start = [gain1 * conductance1, pole, conductance1, capacitance, max(low * conductance1, 1e-13),
+                         1e3, 1e-12]
+                try:
+                    result = optimize.least_squares(residual, np.log(start))
+                except (ValueError, FloatingPointError):
+                    continue
+                if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+                    best = result
+    if best is None:
+        raise FitError("open-loop fit failed")
+    errors = identification(best.jac, best.fun, OPEN_LOOP_PARAMETERS)
+    return unpack(best.x), errors
+
+
+def crossover(frequency, loop):
+    """Highest frequency at which a loop gain crosses unity."""
+    frequency = np.asarray(frequency, dtype=float)
+    level = np.log(np.abs(np.asarray(loop, dtype=complex)))
+    if level[0] <= 0:
+        raise FitError("loop gain is below unity at the start of the sweep")
+    above = np.nonzero(level > 0)[0]
+    if above[-1] == level.size - 1:
+        raise FitError("loop gain is above unity at the end of the sweep")
+    index = above[-1]
+    fraction = level[index] / (level[index] - level[index + 1])
+    return float(math.exp(math.log(frequency[index]) + fraction
+                          * (math.log(frequency[index + 1]) - math.log(frequency[index]))))
+
+
+def feedback_factor(network_out, network_in, network_current, input_admittance):
+    """Feedback factor of the TIA network with the OTA's input admittance across its input end.
+
+    network_out and network_in are the swings at the two ends of the network driven from its
+    output end with the input end open, and network_current the current that drive delivers."""
+    total = network_out / network_current
+    shunt = network_in / network_current
+    feedback = total - shunt
+    loaded = 1 / (1 / shunt + input_admittance)
+    return loaded / (loaded + feedback)
+
+
+def open_loop_miss(frequency, measured, model, top):
+    """Largest miss of a model gain against the measured one up to top, in magnitude and phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    keep = frequency <= top
+    if keep.sum() < 5:
+        raise FitError("too few points below the check limit")
+    ratio = np.asarray(model, dtype=complex)[keep] / np.asarray(measured, dtype=complex)[keep]
+    return float(np.max(np.abs(np.abs(ratio) - 1))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
+def check_open_loop(frequency, measured, model, top, gain_bound=OPEN_LOOP_GAIN, phase_bound=OPEN_LOOP_PHASE_DEG):
+    gain_miss, phase_miss = open_loop_miss(frequency, measured, model, top)
+    if gain_miss > gain_bound or phase_miss > phase_bound:
+        raise FitError(f"OTA open loop misses by {100 * gain_miss:.2f} % and {phase_miss:.2f} deg up to "
+                       f"{top / 1e6:.0f} MHz, more than {100 * gain_bound:g} % and {phase_bound:g} deg")
+    return gain_miss, phase_miss
+
+
+def open_loop_poles(parameters, fixed, load_conductance, load_capacitance):
+    """Poles (Hz, complex) of the half circuit's gain into a resistive and capacitive load."""
+    # The gain's denominator is a polynomial in s once every admittance is put over (1 + s cm rz)
+    # and (1 + s/w1) is left out, since it only shapes the drive.
+    gm1, f1, g1, cgd1, cm, rz, co = (parameters[name] for name in OPEN_LOOP_PARAMETERS)
+    gm6 = fixed["gm6"]
+    output = np.poly1d([co + fixed["cmc"] + load_capacitance, fixed["go"] + 1 / fixed["rs"] + load_conductance])
+    series = np.poly1d([cm * rz, 1])
+    miller = np.poly1d([cm, 0])
+    first = np.poly1d([cgd1, g1]) * series + miller
+    # load - i_output = output + miller - (miller - gm6) miller / first, times first and series
+    denominator = (output * series + miller) * first - (miller - gm6 * series) * miller
+    return np.roots(denominator.coeffs) / (2 * math.pi)
+
+
+def check_poles(poles, separation=POLE_SEPARATION):
+    poles = np.asarray(poles, dtype=complex)
+    for i in range(poles.size):
+        for j in range(i + 1, poles.size):
+            if abs(poles[i] - poles[j]) <= separation * max(abs(poles[i]), abs(poles[j])):
+                raise FitError(f"open-loop poles collapse onto each other: {abs(poles[i]) / 1e6:.3f} and "
+                               f"{abs(poles[j]) / 1e6:.3f} MHz")
+    if np.any(poles.real >= 0):
+        raise FitError("open-loop pole in the right half plane")
+
+
+# CMFB
+
+def fit_cmfb_dc(sense, pull, current, span):
+    """Transconductance from the sensed common mode, output conductance and balance point of the
+    CMFB from its DC run with pull held; pull is the swing from the operating point and current
+    what the CMFB delivers into pull. Points with the sense within span of the balance are fitted."""
+    sense, pull, current = (np.asarray(array, dtype=float).ravel() for array in (sense, pull, current))
+    if not (sense.size == pull.size == current.size) or sense.size < 10:
+        raise FitError("CMFB sweep columns differ in length or are too short")
+    if not np.all(np.isfinite(np.concatenate([sense, pull, current]))):
+        raise FitError("CMFB sweep is not finite")
+    # the balance from the middle of the sweep, then the fit again around it
+    middle = float(np.median(sense))
+    for _ in range(3):
+        keep = np.abs(sense - middle) <= span
+        basis = np.column_stack([np.ones(keep.sum()), sense[keep] - middle, pull[keep]])
+        if keep.sum() < 10 or np.linalg.matrix_rank(basis) < 3:
+            raise FitError("CMFB sweep does not move both the sense and pull")
+        solution, _, _, _ = np.linalg.lstsq(basis, current[keep], rcond=None)
+        level, gmc, slope = solution
+        if gmc <= 0 or slope >= 0:
+            raise FitError(f"CMFB gains have the wrong sign ({gmc:.3g}, {-slope:.3g})")
+        middle = middle - level / gmc
+    residual = basis @ solution - current[keep]
+    error = float(np.max(np.abs(residual)) / (gmc * span))
+    return {"gmc": float(gmc), "gp": float(-slope), "sense0": float(middle)}, error
+
+
+def cmfb_response(frequency, gmc, gp, cp, cmc):
+    """Swing of pull for a unit swing of both outputs, the CMFB loop open at the outputs."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return (gmc + 2 * s * cmc) / (gp + s * (cp + 2 * cmc))
+
+
+def fit_cmfb_ac(frequency, response, gmc, gp, top, bound=CMFB_RESPONSE):
+    """Capacitance at pull and the Miller capacitors from pull to each output, from the response of
+    pull to both outputs driven together, fitted up to top.
+
+    The CMFB amplifier's own second pole lies above top, so the capacitances are those that carry
+    its response over the IF band and the loop's crossover, not the drawn ones."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    keep = frequency <= top
+    if keep.sum() < 20 or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise FitError("CMFB sweep is short, not finite or has a zero")
+    level = abs(response[0])
+    if abs(level / (gmc / gp) - 1) > bound:
+        raise FitError(f"CMFB gain of its AC run ({level:.2f}) and of its DC run ({gmc / gp:.2f}) differ")
+    below = np.nonzero(np.abs(response) < level / math.sqrt(2))[0]
+    if below.size == 0 or frequency[below[0]] > top:
+        raise FitError("CMFB sweep does not reach its pole below the fit limit")
+    total = gp / (2 * math.pi * frequency[below[0]])
+    band, measured = frequency[keep], response[keep]
+
+    def residual(logs):
+        cp, cmc = np.exp(logs)
+        ratio = np.log(cmfb_response(band, gmc, gp, cp, cmc) / measured)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    best = None
+    for share in [0.1, 0.4, 0.8]:
+        result = optimize.least_squares(residual, np.log([total * (1 - share), total * share / 2]))
+        if best is None or result.cost < best.cost:
+            best = result
+    errors = identification(best.jac, best.fun, ["cp", "cmc"])
+    cp, cmc = np.exp(best.x)
+    miss = float(np.max(np.abs(cmfb_response(band, gmc, gp, cp, cmc) / measured - 1)))
+    if miss > bound:
+        raise FitError(f"CMFB response misses by {100 * miss:.1f} % up to {top / 1e6:g} MHz, more than "
+                       f"{100 * bound:g} %")
+    return {"cp": float(cp), "cmc": float(cmc)}, miss, errors
+
+
+# gate waveforms
+
+def gate_period(time, value, period, periods, settled):
+    """The last whole LO period of a gate node, checked against the period before it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    last = np.linspace((periods - 1) * period, periods * period, 401)
+    before = last - period
+    if time[0] > before[0] or time[-1] < last[-1] * (1 - 1e-9):
+        raise FitError("core record is shorter than its periods")
+    last_value = np.interp(last, time, value)
+    before_value = np.interp(before, time, value)
+    moved = float(np.max(np.abs(last_value - before_value)))
+    if moved > settled:
+        raise FitError(f"gate waveform not periodic: moves by {1e3 * moved:.1f} mV in one LO period")
+    return last - last[0], last_value
+
+
+def harmonics(value, count):
+    """Fourier coefficients (mean, cosine, sine) of one period sampled evenly, its last sample
+    closing the period."""
+    samples = np.asarray(value, dtype=float)[:-1]
+    spectrum = np.fft.rfft(samples) / samples.size
+    if count >= spectrum.size:
+        raise FitError("too few samples for the gate harmonics")
+    return float(spectrum[0].real), 2 * spectrum[1:count + 1].real, -2 * spectrum[1:count + 1].imag
+
+
+def high_level(value):
+    """Mean of the samples in the top tenth of the swing."""
+    value = np.asarray(value, dtype=float)
+    top = value.max() - 0.1 * (value.max() - value.min())
+    return float(np.mean(value[value >= top]))
