@@ -12,7 +12,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 COSIM := build/gurquad_ctrl_cosim.vvp
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if model-tiatone
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -74,6 +74,21 @@ plots: $(EXTRACTED)
 # about 20 CPU minutes; plots-model adds the transistor points of make droop
 model-if:
 	$(PYTHON) benches/model_if.py build/signoff/gurquad/spec/model/tt build/model_if_tt
+
+# the I TIA alone with tones at 0.3/0.5 and 3/5 MHz, transistor OTA against the model OTA, from a
+# model bench run at tt, ss_hot and ff_cold side by side on one core each (about 15 CPU minutes a
+# corner); products in build/model_tiatone.txt
+model-tiatone: $(EXTRACTED) model
+	@mkdir -p build; corners="tt ss_hot ff_cold"; pids=""; \
+	for corner in $$corners; do \
+		( signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out build/model_$$corner \
+			> build/model_$$corner.log 2>&1 && \
+		  $(PYTHON) benches/model_tiatone.py $$corner build/model_$$corner/spec/model/$$corner \
+			build/model_tiatone_$$corner > build/model_tiatone_$$corner.log 2>&1 ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $$corners; do cat build/model_tiatone_$$corner.log; done | tee build/model_tiatone.txt; \
+	exit $$status
 
 plots-model:
 	$(PYTHON) doc/plots.py doc --model "build/model_if_{corner}" --droop "build/droop_{corner}" --corners tt \

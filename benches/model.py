@@ -34,8 +34,10 @@ SETTLED_GATE = 2e-3
 GATE_HARMONICS = 32
 HIGH_LEVEL_LIMIT = 10e-3
 
-# conductance sweep: rf and the I+ input this far either side of the input level
+# conductance sweep: rf and the I+ input this far either side of a level, and the levels around
+# the input level
 SWITCH_STEP = 2.5e-3
+SWITCH_LEVELS, SWITCH_LEVEL_STEP = 2, 0.025
 
 # OTA block runs
 OUTPUT_LOW, OUTPUT_HIGH, OUTPUT_STEP = 0.15, 0.45, 0.01
@@ -50,7 +52,8 @@ CMFB_TOP = 30e6
 # the common-mode loop is compared over the IF band, where its ripple mixes the products back
 COMMON_TOP = 10e6
 ADMITTANCE_BAND = (1e6, 100e6)
-FIT_TOP = 150e6
+# the open loop is fitted a quarter beyond the band it is checked over
+FIT_MARGIN = 1.25
 
 # windows of the model runs, as in the mixer, droop and two-tone benches
 IF_HIGH = 20e6
@@ -309,23 +312,56 @@ wrdata cmfb_ac.dat v(pull)
 .end
 """
 
-SWITCH_DC = """* Switch block run: I+ conductance against its gate through the core's own ports
+SWITCH_DC = """* Switch block run: I+ conductance against its gate and its channel's level, through the core's ports
 * lo_i_p and lo_q_n are tied to vdd_lo and the others to vss, so only the I+ driver is high and
 * its inverter holds g_ip at vdd_lo; sweeping vdd_lo sweeps that gate.
 vddlo vdd_lo 0 @vddlo@
 xcore rf vdd_lo 0 0 vdd_lo x_ip x_in x_qp x_qn vdd_lo 0 switch_core
-vrf rf 0 @rf_level@
-vx_ip x_ip 0 @x_level@
+vlevel level 0 @input_level@
+vrf rf level @step@
+vx_ip x_ip level -@step@
 vx_in x_in 0 @input_level@
 vx_qp x_qp 0 @input_level@
 vx_qn x_qn 0 @input_level@
-.save v(xcore.g_ip) i(vx_ip)
+.save v(xcore.g_ip) v(level) i(vx_ip)
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vddlo 0 @sweep_top@ 5m
-wrdata switch.dat v(xcore.g_ip) i(vx_ip)
+dc vddlo 0 @sweep_top@ 5m vlevel @level_low@ @level_high@ @level_step@
+wrdata switch.dat v(xcore.g_ip) v(level) i(vx_ip)
+.endc
+.end
+"""
+
+CORE_AC = """* Core block run: capacitances at rest with the I+ switch on, every port held but one
+vddlo vdd_lo 0 dc @vddlo@ ac 0
+xcore rf vdd_lo 0 0 vdd_lo x_ip x_in x_qp x_qn vdd_lo 0 switch_core
+vrf rf 0 dc @input_level@ ac 0
+vx_ip x_ip 0 dc @input_level@ ac 0
+vx_in x_in 0 dc @input_level@ ac 0
+vx_qp x_qp 0 dc @input_level@ ac 0
+vx_qn x_qn 0 dc @input_level@ ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter vrf acmag=1
+ac dec 20 10meg 1g
+wrdata core_rf.dat i(vrf) i(vx_in)
+alter vrf acmag=0
+alter vx_in acmag=1
+ac dec 20 10meg 1g
+wrdata core_off.dat i(vx_in)
+alter vx_in acmag=0
+alter vx_ip acmag=1
+ac dec 20 10meg 1g
+wrdata core_on.dat i(vx_ip)
+alter vx_ip acmag=0
+alter vddlo acmag=1
+ac dec 20 10meg 1g
+wrdata core_gate.dat i(vx_ip)
 .endc
 .end
 """
@@ -365,7 +401,7 @@ MODEL_TOP = """.include model/gurquad_model.spice
 .subckt gurquad_model rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo vss
 * gate waveforms, one LO period of the core's block run repeated
 @gates@
-xfront rf x_ip x_in x_qp x_qn g_ip g_qp g_in g_qn vss model_front
+xfront rf x_ip x_in x_qp x_qn g_ip g_qp g_in g_qn vss model_front core_rf=@core_rf@
 xtia_i x_ip x_in if_i_p if_i_n vcm vss model_tia
 xtia_q x_qp x_qn if_q_p if_q_n vcm vss model_tia
 xbias ibias en ib_i ib_q vdd vss bias
@@ -524,11 +560,12 @@ def fit_ota(ac_folder, dc_folder, dc_names, cmfb_dc_folder, cmfb_ac_folder):
 
     # first stage and Miller compensation from the AC run
     runs = ota_ac_runs(ac_folder)
-    fixed = {"gm6": output["gm6"], "go": output["go"], "rs": rs, "cmc": capacitances["cmc"]}
-    linear, errors = fit.fit_open_loop(runs["frequency"], runs["drive"], runs["output"], fixed, FIT_TOP)
-    figures["open_loop_identified_pct"] = 100 * max(errors.values())
     crossover, _ = loop_crossover(runs)
     figures["loop_crossover_mhz"] = crossover / 1e6
+    fixed = {"gm6": output["gm6"], "go": output["go"], "rs": rs, "cmc": capacitances["cmc"]}
+    linear, errors = fit.fit_open_loop(runs["frequency"], runs["drive"], runs["output"], fixed,
+                                       FIT_MARGIN * fit.CROSSOVER_SHARE * crossover)
+    figures["open_loop_identified_pct"] = 100 * max(errors.values())
     load = runs["drive"]["i"] / runs["drive"]["v"]
     model_gain = fit.loaded_gain(linear, fixed, runs["frequency"], load)
     gain_miss, phase_miss = fit.open_loop_miss(runs["frequency"], runs["drive"]["v"], model_gain,
@@ -566,6 +603,25 @@ def check_ota(folder, reference, crossover):
     return {"ota_open_loop_error_pct": 100 * gain_miss, "ota_open_loop_error_deg": phase_miss,
             "ota_output_admittance_error_pct": 100 * output_miss[0], "ota_output_admittance_error_deg": output_miss[1],
             "ota_common_mode_error_pct": 100 * common_miss[0], "ota_common_mode_error_deg": common_miss[1]}
+
+
+def core_capacitance(folder):
+    """The capacitances of the core's AC block run that the switch's are split from; a driven port's
+    admittance is minus its source's current, a held port's coupling its source's current."""
+    runs = {name: measure.read_complex_table(os.path.join(folder, f"core_{name}.dat"), columns)
+            for name, columns in [("rf", ["i(vrf)", "i(vx_in)"]), ("off", ["i(vx_in)"]), ("on", ["i(vx_ip)"]),
+                                  ("gate", ["i(vx_ip)"])]}
+    values, worst = [], 0.0
+    for run, column, sign in [("off", "i(vx_in)", -1), ("on", "i(vx_ip)", -1), ("gate", "i(vx_ip)", 1),
+                              ("rf", "i(vx_in)", 1), ("rf", "i(vrf)", -1)]:
+        frequency = runs[run]["scale"]
+        try:
+            value, error = fit.fit_capacitance(frequency, sign * runs[run][column], (frequency[0], frequency[-1]))
+        except fit.FitError as error:
+            raise measure.MeasureError(f"core capacitance: {error}") from None
+        values.append(value)
+        worst = max(worst, error)
+    return values, worst
 
 
 # records and figures
@@ -719,23 +775,15 @@ def main(folder):
     except fit.FitError as error:
         raise measure.MeasureError(f"OTA fit: {error}") from None
 
-    # switch: conductance against overdrive with its source at the input level
-    sweep_top = max(1.4, vddlo + 0.1)
-    switch_folder = simulate(os.path.join(folder, "switch"), "switch", fill(
-        SWITCH_DC, vddlo=vddlo, rf_level=input_level + SWITCH_STEP, x_level=input_level - SWITCH_STEP,
-        input_level=input_level, sweep_top=sweep_top))
-    sweep = measure.read_table(os.path.join(switch_folder, "switch.dat"), ["v(xcore.g_ip)", "i(vx_ip)"])
-    try:
-        switch, conductance_error = fit.fit_conductance(sweep["v(xcore.g_ip)"] - input_level,
-                                                        np.abs(sweep["i(vx_ip)"]) / (2 * SWITCH_STEP))
-    except fit.FitError as error:
-        raise measure.MeasureError(f"switch fit: {error}") from None
+    # core: capacitances at rest, then the gate waveforms at the corner
+    core_ac_folder = simulate(os.path.join(folder, "core_ac"), "core_ac", fill(
+        CORE_AC, vddlo=vddlo, input_level=input_level))
+    core_capacitances, capacitance_error = core_capacitance(core_ac_folder)
 
-    # core: gate waveforms at the corner
     core_folder = simulate(os.path.join(folder, "core"), "core", fill(
         CORE_TRAN, vddlo=vddlo, input_level=input_level, stop=CORE_PERIODS * PERIOD_LO * 1.0001))
     core = measure.read_table(os.path.join(core_folder, "core.dat"), [f"v(xfront.xcore.{gate})" for gate in GATES])
-    gates, levels = [], {}
+    gates, levels, peak = [], {}, 0.0
     for gate in GATES:
         try:
             _, value = fit.gate_period(core["scale"], core[f"v(xfront.xcore.{gate})"], PERIOD_LO, CORE_PERIODS,
@@ -744,6 +792,22 @@ def main(folder):
         except fit.FitError as error:
             raise measure.MeasureError(f"{gate}: {error}") from None
         levels[gate] = fit.high_level(value)
+        peak = max(peak, float(value.max()))
+
+    # switch: conductance against overdrive with its source at the input level
+    sweep_top = max(1.4, peak + 0.05)
+    switch_folder = simulate(os.path.join(folder, "switch"), "switch", fill(
+        SWITCH_DC, vddlo=vddlo, step=SWITCH_STEP, input_level=input_level, sweep_top=sweep_top,
+        level_low=input_level - SWITCH_LEVELS * SWITCH_LEVEL_STEP,
+        level_high=input_level + (SWITCH_LEVELS + 0.5) * SWITCH_LEVEL_STEP, level_step=SWITCH_LEVEL_STEP))
+    sweep = measure.read_table(os.path.join(switch_folder, "switch.dat"), ["v(xcore.g_ip)", "v(level)", "i(vx_ip)"])
+    try:
+        switch, conductance_error = fit.fit_conductance(sweep["v(xcore.g_ip)"], sweep["v(level)"],
+                                                        np.abs(sweep["i(vx_ip)"]) / (2 * SWITCH_STEP), peak)
+        capacitances, core_rf = fit.switch_capacitances(*core_capacitances, switch["n"])
+    except fit.FitError as error:
+        raise measure.MeasureError(f"switch fit: {error}") from None
+    switch.update(capacitances)
 
     # the model OTA in the OTA's own AC block run
     cards = fill(MODEL_CARDS, switch=card(switch), ota=card(ota))
@@ -755,7 +819,7 @@ def main(folder):
         raise measure.MeasureError(f"model OTA: {error}") from None
 
     # model runs
-    top = fill(MODEL_TOP, switch=card(switch), ota=card(ota), gates="\n".join(gates))
+    top = fill(MODEL_TOP, switch=card(switch), ota=card(ota), gates="\n".join(gates), core_rf=core_rf)
     saves = " ".join(f"v(xdut.{gate})" for gate in GATES)
     high_folder = simulate(os.path.join(folder, "model_20mhz"), "model_20mhz", fill(
         MODEL_TONE, offset_mhz=20, top=top, frequency=LO + IF_HIGH, stop="105n", start="0", name="model_20mhz",
@@ -806,7 +870,13 @@ def main(folder):
     measure.figure("switch_k_ms_per_v", 1e3 * switch["k"])
     measure.figure("switch_vt_v", switch["vt"])
     measure.figure("switch_slope_mv", 1e3 * switch["slope"])
+    measure.figure("switch_n", switch["n"])
+    measure.figure("switch_rseries_ohm", switch["rseries"])
     measure.figure("switch_fit_error_pct", 100 * conductance_error)
+    for name in ["cchannel", "coverlap", "cjunction", "cds"]:
+        measure.figure(f"switch_{name}_ff", 1e15 * switch[name])
+    measure.figure("core_rf_ff", 1e15 * core_rf)
+    measure.figure("core_capacitance_error_pct", 100 * capacitance_error)
     for gate in GATES:
         measure.figure(f"gate_high_{gate[2:]}_v", levels[gate])
     measure.figure("gate_level_error_mv", 1e3 * worst_level)

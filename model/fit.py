@@ -45,42 +45,64 @@ def identification(jacobian, residual, names, bound=IDENTIFIED):
 
 # switch conductance
 
-def conductance(overdrive, k, threshold, slope):
-    """g(V) = k s ln(1 + exp((V - Vt)/s)), as in the switch's Verilog-A."""
-    return k * slope * np.logaddexp(0.0, (np.asarray(overdrive) - threshold) / slope)
+def conductance(gate, level, k, threshold, slope, n=1.0, series=0.0):
+    """g = k s ln(1 + exp((Vg - Vt - n V)/s)) at a channel level V, in series with a resistance,
+    as in the switch's Verilog-A; voltages are to the bulk."""
+    channel = k * slope * np.logaddexp(0.0, (np.asarray(gate) - threshold - n * np.asarray(level)) / slope)
+    return channel / (1 + series * channel)
 
 
-def fit_conductance(overdrive, measured, floor=0.05, bound=SWITCH_CONDUCTANCE):
-    """k, Vt and s of the conductance curve, weighted so that the conducting part counts most.
+SWITCH_PARAMETERS = ["k", "vt", "slope", "n", "rseries"]
 
-    The error is the largest miss over the upper half of the curve, relative to its top."""
-    overdrive = np.asarray(overdrive, dtype=float)
-    measured = np.asarray(measured, dtype=float)
-    if overdrive.size < 10 or not np.all(np.isfinite(measured)) or measured.max() <= 0:
+
+def fit_conductance(gate, level, measured, top, floor=1.0, bound=SWITCH_CONDUCTANCE):
+    """k, Vt, s, n and the series resistance of the conductance against the gate and the channel's
+    level, with the gate up to the top it reaches in the core.
+
+    The weights are nearly even, so the conducting part sets the fit: with weights that favour the
+    threshold region the fit misses the top of ss_cold's curve by 5 %. The error is the largest
+    miss over the upper half of any level's curve, relative to that curve's top."""
+    gate, level, measured = (np.asarray(array, dtype=float).ravel() for array in (gate, level, measured))
+    if not gate.size == level.size == measured.size or gate.size < 10:
+        raise FitError("conductance sweep is empty")
+    if gate.max() < top:
+        raise FitError(f"conductance sweep stops at {gate.max():.3f} V, short of {top:.3f} V")
+    levels = np.unique(level)
+    if levels.size < 3:
+        raise FitError("conductance sweep holds fewer than three channel levels, so n is not identified")
+    reached = (gate <= top) & np.isfinite(measured)
+    if reached.sum() < 10 * levels.size or measured[reached].max() <= 0:
         raise FitError("conductance sweep is empty or not finite")
-    top = measured.max()
-    keep = measured > 1e-3 * top
-    if keep.sum() < 10:
+    highest = measured[reached].max()
+    keep = reached & (measured > 1e-3 * highest)
+    if keep.sum() < 10 * levels.size:
         raise FitError("conductance sweep never conducts")
-    voltage, value = overdrive[keep], measured[keep]
-    weight = 1.0 / (value + floor * top)
+    voltage, source, value = gate[keep], level[keep], measured[keep]
+    weight = 1.0 / (value + floor * highest)
 
-    upper = value > 0.5 * top
-    slope0, intercept0 = np.polyfit(voltage[upper], value[upper], 1)
-    start = [slope0, -intercept0 / slope0, 0.05]
+    upper = value > 0.5 * highest
+    slope0, intercept0 = np.polyfit(voltage[upper] - source[upper], value[upper], 1)
+    start = [slope0, -intercept0 / slope0, 0.05, 1.2, 0.1]
 
     def residual(parameters):
-        return weight * (conductance(voltage, *parameters) - value)
+        return weight * (conductance(voltage, source, *parameters) - value)
 
-    result = optimize.least_squares(residual, start, bounds=([0, -1, 1e-3], [np.inf, 2, 0.5]),
-                                    x_scale=[slope0, 0.1, 0.01])
+    result = optimize.least_squares(residual, start, bounds=([0, -1, 1e-3, 1, 0], [np.inf, 2, 0.5, 3, 100]),
+                                    x_scale=[slope0, 0.1, 0.01, 0.1, 1])
     if not result.success:
         raise FitError(f"conductance fit failed: {result.message}")
-    k, threshold, slope = result.x
-    error = float(np.max(np.abs(conductance(voltage, k, threshold, slope) - value)[upper]) / top)
+    fitted = dict(zip(SWITCH_PARAMETERS, (float(value) for value in result.x)))
+    error = 0.0
+    for each in levels:
+        at = source == each
+        if not at.any():
+            raise FitError(f"no conducting point at level {each:.3f} V")
+        curve = value[at]
+        miss = np.abs(conductance(voltage[at], source[at], *result.x) - curve)[curve > 0.5 * curve.max()]
+        error = max(error, float(miss.max() / curve.max()))
     if error > bound:
         raise FitError(f"switch conductance misses by {100 * error:.2f} %, more than {100 * bound:g} %")
-    return {"k": float(k), "vt": float(threshold), "slope": float(slope)}, error
+    return fitted, error
 
 
 def fit_capacitance(frequency, admittance, band):
@@ -98,6 +120,32 @@ def fit_capacitance(frequency, admittance, band):
         raise FitError("admittance has no capacitance in the fit band")
     error = float(np.max(np.abs(omega * capacitance - susceptance)) / np.max(np.abs(susceptance)))
     return capacitance, error
+
+
+def switch_capacitances(x_off, x_on, gate_to_x, rf_to_x, rf, n, tolerance=0.1):
+    """The switch's channel, overlap, junction and drain-source capacitances from a core at rest with
+    one switch on, and the rest of the RF node's capacitance.
+
+    x_off and x_on are the capacitances at the source of an off and of the on switch, gate_to_x the
+    coupling from the on switch's gate to its source, rf_to_x from the RF node to an off switch's
+    source, and rf the RF node's own, every other node held. The gate moves the channel charge n
+    times less than the channel's own level does."""
+    cds = rf_to_x
+    cchannel = 2 * (x_on - x_off)
+    coverlap = gate_to_x - cchannel / (2 * n)
+    cjunction = x_off - coverlap - cds
+    values = {"cchannel": cchannel, "coverlap": coverlap, "cjunction": cjunction, "cds": cds}
+    # A small negative junction is a rounding of the others; a large one means the core is not
+    # the four alike switches this split assumes.
+    negative = [name for name, value in values.items() if value < -tolerance * x_off]
+    if negative:
+        raise FitError("switch capacitances below zero: " + ", ".join(
+            f"{name} {1e15 * values[name]:.1f} fF" for name in negative))
+    values = {name: max(value, 0.0) for name, value in values.items()}
+    rest = rf - 4 * (values["cjunction"] + values["coverlap"] + values["cds"]) - values["cchannel"] / 2
+    if rest < -tolerance * rf:
+        raise FitError(f"RF node holds {1e15 * rf:.1f} fF, less than its four switches")
+    return values, max(rest, 0.0)
 
 
 # OTA output stage

@@ -1,6 +1,6 @@
-// Gurquad switch: a channel whose conductance against gate overdrive is
-// g(V) = k s ln(1 + exp((V - vt)/s)), carrying G(Vg - Vs) - G(Vg - Vd)
-// with G the integral of g, so the current keeps its square term in Vds.
+// Gurquad switch: a channel whose conductance at source level V is g = k s ln(1 + exp(u)) with
+// u = (Vg - vt - n V)/s, carrying k s^2/n (G(u(Vs)) - G(u(Vd))) with G the integral of ln(1 + exp),
+// so the current keeps its square term in Vds, in series with rseries. Voltages are to the bulk.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -12,9 +12,12 @@ module gurquad_switch(d, g, s, b);
     parameter real k = 0.05 from (0:inf);
     parameter real vt = 0.4;
     parameter real slope = 0.05 from (0:inf);
+    parameter real n = 1 from [1:inf);
+    parameter real rseries = 0 from [0:inf);
     parameter real cchannel = 0 from [0:inf);
     parameter real coverlap = 0 from [0:inf);
     parameter real cjunction = 0 from [0:inf);
+    parameter real cds = 0 from [0:inf);
 
     // integral of ln(1 + exp(u)) from minus infinity to x, which is -Li2(-exp(x)).
     // For x below zero it is the Bernoulli series of Li2 in w = ln(1 + exp(x)), |w| < ln 2;
@@ -34,16 +37,33 @@ module gurquad_switch(d, g, s, b);
         end
     endfunction
 
+    // ln(1 + exp(x)), with exp() kept to arguments below zero
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    real source, drain, channel;
+
     analog begin
-        I(d, s) <+ k*slope*slope*(softplus_integral((V(g, s) - vt)/slope)
-                                  - softplus_integral((V(g, d) - vt)/slope));
+        source = (V(g, b) - vt - n*V(s, b))/slope;
+        drain = (V(g, b) - vt - n*V(d, b))/slope;
+
+        // The series resistance divides the current by 1 + rseries g, with g taken at the mean of
+        // the two ends, which is exact for a small Vds.
+        channel = k*slope*(softplus(source) + softplus(drain))/2;
+        I(d, s) <+ k*slope*slope/n*(softplus_integral(source) - softplus_integral(drain))/(1 + rseries*channel);
 
         // channel charge, half to each end, with the same turn-on as the conductance
-        I(g, s) <+ ddt(cchannel/2*slope*ln(1 + exp((V(g, s) - vt)/slope)));
-        I(g, d) <+ ddt(cchannel/2*slope*ln(1 + exp((V(g, d) - vt)/slope)));
+        I(g, s) <+ ddt(cchannel/2*slope/n*softplus(source));
+        I(g, d) <+ ddt(cchannel/2*slope/n*softplus(drain));
         I(g, s) <+ coverlap*ddt(V(g, s));
         I(g, d) <+ coverlap*ddt(V(g, d));
         I(d, b) <+ cjunction*ddt(V(d, b));
         I(s, b) <+ cjunction*ddt(V(s, b));
+        I(d, s) <+ cds*ddt(V(d, s));
     end
 endmodule

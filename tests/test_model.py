@@ -5,7 +5,10 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import fit  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from records import write_record  # noqa: E402
@@ -14,64 +17,482 @@ import records  # noqa: E402
 TONE_V = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (model.TONE_DBM / 10))
 GAIN = 2.6
 STEP = 0.1e-9
-COLUMNS = ["v(if_i_p)", "v(if_i_n)", "v(if_q_p)", "v(if_q_n)"]
+
+# an OTA near the one fitted at tt, and its TIA's load
+LINEAR = {"gm1": 19e-3, "f1": 370e6, "g1": 1.2e-3, "cgd1": 3.6e-12, "cm": 8.4e-12, "rz": 1.28e3, "co": 1.25e-12}
+FIXED = {"gm6": 7.5e-3, "go": 0.55e-3, "rs": 9.8e3, "cmc": 0.56e-12}
+FREQUENCY = np.logspace(4, 9, 201)
+
+
+def load(frequency):
+    return 1 / 426 + 1 / 10e3 + 2j * math.pi * frequency * 5.8e-12
 
 
 # switch conductance
 
-@pytest.mark.parametrize("k, threshold, slope", [(0.15, 0.51, 0.05), (0.09, 0.62, 0.035)])
-def test_conductance_fit_recovers_its_curve(k, threshold, slope):
-    overdrive = np.arange(-0.2, 1.2, 0.005)
-    measured = model.conductance(overdrive, k, threshold, slope)
-    fitted = model.fit_conductance(overdrive, measured)
-    assert fitted[0] == pytest.approx(k, rel=0.02)
-    assert fitted[1] == pytest.approx(threshold, abs=0.005)
-    assert fitted[2] == pytest.approx(slope, rel=0.03)
-    assert fitted[3] < 0.01
+def conductance_sweep(*parameters, top=1.6):
+    gate, level = np.meshgrid(np.arange(0.0, top, 0.005), 0.2 + np.arange(-2, 3) * 0.025, indexing="ij")
+    return gate, level, fit.conductance(gate, level, *parameters)
 
 
-def test_conductance_fit_refuses_a_switch_that_never_conducts():
-    overdrive = np.arange(-0.2, 1.2, 0.005)
-    with pytest.raises(measure.MeasureError):
-        model.fit_conductance(overdrive, np.zeros_like(overdrive))
-    with pytest.raises(measure.MeasureError):
-        model.fit_conductance(overdrive, np.full_like(overdrive, np.nan))
+@pytest.mark.parametrize("k, threshold, slope, n", [(0.15, 0.51, 0.05, 1.3), (0.09, 0.62, 0.035, 1.1)])
+def test_conductance_fit_recovers_its_curve(k, threshold, slope, n):
+    gate, level, measured = conductance_sweep(k, threshold, slope, n)
+    fitted, error = fit.fit_conductance(gate, level, measured, 1.3)
+    assert fitted["k"] == pytest.approx(k, rel=0.02)
+    assert fitted["vt"] == pytest.approx(threshold, abs=0.005)
+    assert fitted["slope"] == pytest.approx(slope, rel=0.03)
+    assert fitted["n"] == pytest.approx(n, rel=0.01)
+    assert error < 0.01
 
 
-# OTA input and output
+def test_conductance_fit_recovers_a_series_resistance():
+    gate, level, measured = conductance_sweep(0.2, 0.52, 0.06, 1.25, 1.4)
+    fitted, error = fit.fit_conductance(gate, level, measured, 1.35)
+    assert fitted["rseries"] == pytest.approx(1.4, rel=0.02)
+    assert fitted["k"] == pytest.approx(0.2, rel=0.02)
+    assert error < 0.01
+
+
+def test_conductance_fit_fails_past_its_bound():
+    gate, level, measured = conductance_sweep(0.15, 0.5, 0.05, 1.2)
+    # a channel that drops by a tenth at 1 V, which the curve cannot follow within 3 %
+    measured = measured * np.where(gate > 1.0, 0.9, 1.0)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_conductance(gate, level, measured, 1.3)
+
+
+def test_conductance_fit_refuses_a_bad_sweep():
+    gate, level, measured = conductance_sweep(0.15, 0.5, 0.05, 1.2)
+    with pytest.raises(fit.FitError):
+        fit.fit_conductance(gate, level, np.zeros_like(measured), 1.3)
+    with pytest.raises(fit.FitError):
+        fit.fit_conductance(gate, level, np.full_like(measured, np.nan), 1.3)
+    with pytest.raises(fit.FitError, match="short"):
+        fit.fit_conductance(gate, level, measured, 1.7)
+    # one channel level alone leaves n unidentified
+    with pytest.raises(fit.FitError, match="n is not identified"):
+        fit.fit_conductance(gate[:, 2], level[:, 2], measured[:, 2], 1.3)
+
+
+@pytest.mark.parametrize("n", [1.0, 1.3])
+def test_switch_capacitances_of_a_known_core(n):
+    values = {"cchannel": 37e-15, "coverlap": 34e-15, "cjunction": 7e-15, "cds": 11.6e-15}
+    x_off = values["cjunction"] + values["coverlap"] + values["cds"]
+    x_on = x_off + values["cchannel"] / 2
+    gate_to_x = values["coverlap"] + values["cchannel"] / (2 * n)
+    rf = 4 * x_off + values["cchannel"] / 2 + 11e-15
+    fitted, rest = fit.switch_capacitances(x_off, x_on, gate_to_x, values["cds"], rf, n)
+    for name, value in values.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-9)
+    assert rest == pytest.approx(11e-15, rel=1e-6)
+    # the on and off switch swapped make a negative channel
+    with pytest.raises(fit.FitError):
+        fit.switch_capacitances(x_on, x_off, gate_to_x, values["cds"], rf, n)
+
 
 def test_capacitance_from_admittance():
     frequency = np.logspace(4, 9, 200)
     admittance = 1e-4 + 2j * math.pi * frequency * 4.7e-12
-    assert model.fit_capacitance(frequency, admittance) == pytest.approx(4.7e-12, rel=1e-6)
+    capacitance, error = fit.fit_capacitance(frequency, admittance, (1e6, 1e8))
+    assert capacitance == pytest.approx(4.7e-12, rel=1e-6)
+    assert error < 1e-9
 
 
-def test_limit_fit_recovers_swings_and_sharpness():
-    differential = np.linspace(-0.02, 0.02, 2001)
-    half = 38.0 * differential / 2
-    up, down, sharpness, cm_gain = 0.16, 0.29, 2.7, 13.0
-    positive, negative = model.limited(half, up, down, sharpness), model.limited(-half, up, down, sharpness)
-    common = 0.3 + (positive + negative) / 2 / (1 + cm_gain)
-    offset, gain, fitted_up, fitted_down, fitted_sharpness, error = model.fit_limits(
-        differential, common + positive - (positive + negative) / 2, common + negative - (positive + negative) / 2, cm_gain)
-    assert gain == pytest.approx(38.0, rel=1e-3)
-    assert abs(offset) < 1e-6
-    # the lower swing is the larger one here, so a swap of the two shows
-    assert fitted_up == pytest.approx(up, rel=0.03)
-    assert fitted_down == pytest.approx(down, rel=0.03)
-    assert fitted_sharpness == pytest.approx(sharpness, rel=0.05)
+# identification
+
+def test_identification_refuses_a_parameter_that_moves_nothing():
+    jacobian = np.column_stack([np.linspace(0, 1, 50), np.zeros(50)])
+    with pytest.raises(fit.FitError, match="b"):
+        fit.identification(jacobian, 1e-3 * np.ones(50), ["a", "b"])
 
 
-def test_cmfb_fit_from_a_single_pole_loop():
-    frequency = np.logspace(4, 9, 400)
-    loop_gain, pole = 12.0, 2e6
-    loop = loop_gain / (1 + 1j * frequency / pole)
-    gain, fitted_pole = model.fit_cmfb(frequency, loop / (1 + loop))
-    assert gain == pytest.approx(loop_gain, rel=1e-3)
-    assert fitted_pole == pytest.approx(pole, rel=0.02)
+def test_identification_refuses_two_parameters_that_move_alike():
+    column = np.linspace(0, 1, 50)
+    jacobian = np.column_stack([column, column * (1 + 1e-6 * np.sin(7 * column))])
+    with pytest.raises(fit.FitError, match="not identified"):
+        fit.identification(jacobian, 1e-3 * np.cos(9 * column), ["a", "b"])
 
 
-# two tones
+# output stage
+
+def output_sweep(v_values, coefficients, constant=-0.227e-3):
+    x, c, v = np.meshgrid(np.linspace(-0.06, 0.06, 41), np.linspace(-0.03, 0.03, 7), v_values, indexing="ij")
+    return x, c, v, constant + fit.sunk(coefficients, x, c, v)
+
+
+COEFFICIENTS = {"gm6": 7.5e-3, "gm6_x2": 0.032, "gm6_x3": 0.035, "gm6_v": 3.5e-3, "gm6_x2v": 9e-3, "gm6_v2": -4e-3,
+                "gm8": 2.5e-3, "gm8_c2": 0.0105, "gm8_c3": 5.7e-3, "gm8_v": 1.2e-3, "gm8_c2v": 2.7e-3,
+                "gm8_v2": -2.2e-3, "go": 0.55e-3, "go_v2": -0.34e-3, "go_v3": 1.1e-3}
+
+
+def test_output_stage_recovers_its_polynomial():
+    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31), COEFFICIENTS)
+    constant, coefficients, rms, points = fit.fit_output_stage(x, c, v, current, 0.4e-3)
+    assert constant == pytest.approx(-0.227e-3, rel=1e-6)
+    for name, value in COEFFICIENTS.items():
+        assert coefficients[name] == pytest.approx(value, rel=1e-4), name
+    assert rms < 1e-9 and points > 1000
+
+
+def test_output_stage_with_the_outputs_held_fails():
+    # the outputs at the operating point alone leave every term in v unidentified
+    x, c, v, current = output_sweep(np.array([0.0]), COEFFICIENTS)
+    with pytest.raises(fit.FitError, match="not identified"):
+        fit.fit_output_stage(x, c, v, current, 0.4e-3)
+
+
+def test_output_stage_fails_past_its_bound():
+    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31), COEFFICIENTS)
+    # a kink at the operating point, which no polynomial follows
+    current = current + 3e-3 * np.abs(x)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_output_stage(x, c, v, current, 0.4e-3)
+
+
+# open loop
+
+def ac_runs(linear=LINEAR, fixed=FIXED, frequency=FREQUENCY):
+    """The two AC runs of the half circuit: a drive at the inputs into the TIA's load, and the
+    outputs driven with the inputs held."""
+    x_drive, x_output, i_drive, i_output = fit.half_circuit(linear, fixed, frequency)
+    v_drive = i_drive / (load(frequency) - i_output)
+    v_output = np.full(frequency.size, 0.5 + 0j)
+    drive = {"v": v_drive, "x": x_drive + x_output * v_drive, "i": i_drive + i_output * v_drive}
+    output = {"v": v_output, "x": x_output * v_output, "i": i_output * v_output}
+    return drive, output
+
+
+def test_open_loop_fit_recovers_its_half_circuit():
+    drive, output = ac_runs()
+    fitted, errors = fit.fit_open_loop(FREQUENCY, drive, output, FIXED, 150e6)
+    for name, value in LINEAR.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+    assert max(errors.values()) < 1e-3
+
+
+def test_open_loop_fit_takes_the_miller_capacitor_from_the_first_stage():
+    # twice the Miller capacitor halves the loaded gain's first pole
+    linear = dict(LINEAR, cm=2 * LINEAR["cm"])
+    drive, output = ac_runs(linear)
+    fitted, _ = fit.fit_open_loop(FREQUENCY, drive, output, FIXED, 150e6)
+    assert fitted["cm"] == pytest.approx(2 * LINEAR["cm"], rel=1e-3)
+
+
+def test_open_loop_fit_refuses_a_garbled_run():
+    drive, output = ac_runs()
+    drive["x"][40] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_open_loop(FREQUENCY, drive, output, FIXED, 150e6)
+    drive, output = ac_runs()
+    with pytest.raises(fit.FitError):
+        fit.fit_open_loop(FREQUENCY[:10], {k: v[:10] for k, v in drive.items()},
+                          {k: v[:10] for k, v in output.items()}, FIXED, 150e6)
+
+
+def test_open_loop_check_catches_a_twenty_percent_miss():
+    measured = fit.loaded_gain(LINEAR, FIXED, FREQUENCY, load(FREQUENCY))
+    assert fit.check_open_loop(FREQUENCY, measured, measured, 100e6) == pytest.approx((0.0, 0.0), abs=1e-12)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.check_open_loop(FREQUENCY, measured, 1.2 * measured, 100e6)
+    with pytest.raises(fit.FitError, match="deg"):
+        fit.check_open_loop(FREQUENCY, measured, measured * np.exp(1j * math.radians(4) * (FREQUENCY > 5e7)), 100e6)
+    # a miss above the check's limit is not held against the fit
+    assert fit.check_open_loop(FREQUENCY, measured, measured * (1 + 0.5 * (FREQUENCY > 2e8)), 100e6)[0] < 1e-12
+
+
+def test_poles_of_the_fitted_half_circuit():
+    poles = fit.open_loop_poles(LINEAR, FIXED, 1 / 426 + 1 / 10e3, 0.0)
+    fit.check_poles(poles)
+    # the gain from the poles' polynomial and from the half circuit agree at every frequency
+    gain = fit.loaded_gain(LINEAR, FIXED, FREQUENCY, 1 / 426 + 1 / 10e3)
+    assert abs(gain[0]) == pytest.approx(2 * 7.5e-3 * 19e-3 / 1.2e-3 / 2 / (1 / 426 + 1 / 10e3 + 0.55e-3 + 1 / 9.8e3),
+                                         rel=1e-3)
+    assert np.all(poles.real < 0)
+
+
+@pytest.mark.parametrize("poles", [[-116.39e6, -116.63e6, -4e6], [-4e6, -116.63e6, -116.39e6]])
+def test_collapsed_poles_fail_in_either_order(poles):
+    with pytest.raises(fit.FitError, match="collapse"):
+        fit.check_poles(np.array(poles, dtype=complex))
+
+
+def test_right_half_plane_pole_fails():
+    with pytest.raises(fit.FitError, match="right half"):
+        fit.check_poles(np.array([-4e6, 2e8], dtype=complex))
+
+
+def test_crossover_of_a_single_pole_loop():
+    loop = 100 / (1 + 1j * FREQUENCY / 1e6)
+    assert fit.crossover(FREQUENCY, loop) == pytest.approx(1e8 * math.sqrt(1 - 1e-4), rel=0.01)
+    with pytest.raises(fit.FitError):
+        fit.crossover(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+
+
+def test_feedback_factor_of_a_resistive_divider():
+    # 426 ohm from the output end to an input end with 426 ohm to ground, and 1/426 S across it
+    current = 0.5 / (2 * 426)
+    beta = fit.feedback_factor(0.5, 0.25, current, np.full(3, 1 / 426))
+    assert beta == pytest.approx(np.full(3, 1 / 3))
+
+
+# CMFB
+
+def test_cmfb_dc_recovers_gains_and_balance():
+    sense, pull = np.meshgrid(np.linspace(0.22, 0.38, 81), np.linspace(-0.01, 0.01, 5), indexing="ij")
+    current = 0.67e-3 * (sense - 0.2994) - 42e-6 * pull
+    cmfb, error = fit.fit_cmfb_dc(sense, pull, current, 0.02)
+    assert cmfb["gmc"] == pytest.approx(0.67e-3, rel=1e-6)
+    assert cmfb["gp"] == pytest.approx(42e-6, rel=1e-6)
+    assert cmfb["sense0"] == pytest.approx(0.2994, abs=1e-9)
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.fit_cmfb_dc(sense, pull, -current, 0.02)
+
+
+def test_cmfb_ac_recovers_its_capacitances():
+    response = fit.cmfb_response(FREQUENCY, 0.67e-3, 42e-6, 1.25e-12, 0.56e-12)
+    capacitances, miss, _ = fit.fit_cmfb_ac(FREQUENCY, response, 0.67e-3, 42e-6, 30e6)
+    assert capacitances["cp"] == pytest.approx(1.25e-12, rel=1e-4)
+    assert capacitances["cmc"] == pytest.approx(0.56e-12, rel=1e-4)
+    # a DC run that disagrees with the AC run by a factor of 2 fails
+    with pytest.raises(fit.FitError, match="differ"):
+        fit.fit_cmfb_ac(FREQUENCY, response, 2 * 0.67e-3, 42e-6, 30e6)
+
+
+# fit_ota on written block runs
+
+def complex_columns(names, frequency, values):
+    header, columns = [], []
+    for name, value in zip(names, values):
+        header += [name, name]
+        columns += [np.real(value) * np.ones(frequency.size), np.imag(value) * np.ones(frequency.size)]
+    return header, columns
+
+
+def write_ac(path, frequency, table):
+    header, columns = complex_columns(list(table), frequency, list(table.values()))
+    write_record(path, header, frequency, columns)
+
+
+OP_TEXT = """v(in_p) = 2.027e-01
+v(in_n) = 2.027e-01
+v(out_p) = 2.994e-01
+v(out_n) = 2.994e-01
+i(vdrive_p) = -2.271e-04
+i(vdrive_n) = -2.271e-04
+v(vcm) = 3.000e-01
+v(xota.pull) = 3.631e-01
+v(xota.xamp.d1) = 3.461e-01
+v(xota.xamp.d2) = 3.461e-01
+"""
+
+
+def write_block_runs(root, coefficients=COEFFICIENTS, op_text=OP_TEXT):
+    folders = {name: os.path.join(root, name) for name in ["ota_ac", "ota_dc", "cmfb_dc", "cmfb_ac"]}
+    for folder in folders.values():
+        os.makedirs(folder)
+    with open(os.path.join(folders["ota_ac"], "op.txt"), "w") as handle:
+        handle.write(op_text)
+    frequency = np.logspace(4, 9, 201)
+    drive, output = ac_runs(frequency=frequency)
+    input_common, input_across = 2j * math.pi * frequency * 5e-12, 2j * math.pi * frequency * 19e-12
+    network_current = 0.5 / (426 + 1 / (2j * math.pi * frequency * 20e-12))
+    write_ac(os.path.join(folders["ota_ac"], "input_dm.dat"), frequency, {
+        "v(pin_p)": 0.5 * drive["v"], "v(pin_n)": -0.5 * drive["v"], "i(vpin_p)": 0.5 * drive["i"],
+        "i(vpin_n)": -0.5 * drive["i"], "i(vdrive_p)": -(0.5 * input_common + input_across),
+        "i(vdrive_n)": 0.5 * input_common + input_across,
+        "v(network_in_p)": -network_current / (2j * math.pi * frequency * 20e-12),
+        "v(network_in_n)": network_current / (2j * math.pi * frequency * 20e-12),
+        "i(vnetwork_p)": -network_current, "i(vnetwork_n)": network_current,
+        "v(xota.xamp.d1)": 0.5 * drive["x"], "v(xota.xamp.d2)": -0.5 * drive["x"]})
+    write_ac(os.path.join(folders["ota_ac"], "input_cm.dat"), frequency, {
+        "i(vdrive_p)": -0.5 * input_common, "i(vdrive_n)": -0.5 * input_common})
+    write_ac(os.path.join(folders["ota_ac"], "output_dm.dat"), frequency, {
+        "v(pin_p)": output["v"], "v(pin_n)": -output["v"], "i(vpin_p)": output["i"], "i(vpin_n)": -output["i"],
+        "v(xota.xamp.d1)": output["x"], "v(xota.xamp.d2)": -output["x"]})
+    write_ac(os.path.join(folders["ota_ac"], "cmfb.dat"), frequency, {
+        "v(out_p)": 0.93 / (1 + 1j * frequency / 20e6), "v(out_n)": 0.93 / (1 + 1j * frequency / 20e6)})
+
+    # open-loop DC: the d1 side follows the input, the d2 side mirrors it
+    names = []
+    vid = np.linspace(-0.01, 0.01, 41)
+    held = 0.2994 + np.arange(-15, 16) * 0.01
+    for index, pull in enumerate(0.3631 + np.arange(-3, 4) * 0.01):
+        grid_vid, grid_held = np.meshgrid(vid, held, indexing="ij")
+        x = -8 * grid_vid
+        sourced_p = 0.227e-3 - fit.sunk(coefficients, x, pull - 0.3631, grid_held - 0.2994)
+        sourced_n = 0.227e-3 - fit.sunk(coefficients, -x, pull - 0.3631, grid_held - 0.2994)
+        name = f"ota_dc_{index}.dat"
+        names.append(name)
+        columns = [0.2027 + grid_vid / 2, 0.2027 - grid_vid / 2, np.full(x.shape, pull), grid_held, sourced_p,
+                   sourced_n, 0.3461 + x, 0.3461 - x]
+        write_record(os.path.join(folders["ota_dc"], name), ["v(in_p)", "v(in_n)", "v(pull)", "v(held)", "i(vout_p)",
+                                                             "i(vout_n)", "v(xamp.d1)", "v(xamp.d2)"],
+                     np.arange(x.size), [column.ravel() for column in columns])
+
+    out_p, pull = np.meshgrid(0.2994 + np.linspace(-0.08, 0.08, 81), 0.3631 + np.linspace(-0.01, 0.01, 5),
+                              indexing="ij")
+    sense = (out_p + 0.2994) / 2
+    write_record(os.path.join(folders["cmfb_dc"], "cmfb_dc.dat"),
+                 ["v(out_p)", "v(out_n)", "v(pull)", "i(vpull)", "i(vout_n)"], np.arange(out_p.size),
+                 [column.ravel() for column in [out_p, np.full(out_p.shape, 0.2994), pull,
+                                                0.67e-3 * (sense - 0.2994) - 42e-6 * (pull - 0.3631),
+                                                0.1e-3 + (out_p - 0.2994) / (2 * 9.8e3)]])
+    write_ac(os.path.join(folders["cmfb_ac"], "cmfb_ac.dat"), frequency,
+             {"v(pull)": fit.cmfb_response(frequency, 0.67e-3, 42e-6, 1.25e-12, 0.56e-12)})
+    return folders, names
+
+
+def test_fit_ota_of_known_block_runs(tmp_path):
+    folders, names = write_block_runs(str(tmp_path))
+    parameters, extra, figures = model.fit_ota(folders["ota_ac"], folders["ota_dc"], names, folders["cmfb_dc"],
+                                               folders["cmfb_ac"])
+    for name, value in {**LINEAR, **COEFFICIENTS, "rs": 9.8e3, "gmc": 0.67e-3, "gp": 42e-6, "cp": 1.25e-12,
+                        "cmc": 0.56e-12, "cin_cm": 5e-12, "cin_dm": 19e-12, "sink_p": 2.271e-4}.items():
+        assert parameters[name] == pytest.approx(value, rel=2e-3), name
+    assert parameters["i0"] == pytest.approx(0.227e-3, rel=1e-6)
+    assert parameters["out0"] == pytest.approx(0.2994)
+    assert parameters["cm_offset"] == pytest.approx(-0.0006, abs=1e-6)
+    assert figures["open_loop_fit_error_pct"] < 0.1
+
+
+def test_fit_ota_swapped_halves_fail(tmp_path):
+    # d1 and d2 swapped make the first stage's swing follow the input the wrong way round
+    text = OP_TEXT
+    folders, names = write_block_runs(str(tmp_path), op_text=text)
+    path = os.path.join(folders["ota_ac"], "output_dm.dat")
+    with open(path) as handle:
+        content = handle.read()
+    with open(path, "w") as handle:
+        handle.write(content.replace("v(xota.xamp.d1) v(xota.xamp.d1) v(xota.xamp.d2) v(xota.xamp.d2)",
+                                     "v(xota.xamp.d2) v(xota.xamp.d2) v(xota.xamp.d1) v(xota.xamp.d1)"))
+    with pytest.raises((fit.FitError, measure.MeasureError)):
+        model.fit_ota(folders["ota_ac"], folders["ota_dc"], names, folders["cmfb_dc"], folders["cmfb_ac"])
+
+
+@pytest.mark.parametrize("damage", ["number", "column", "missing"])
+def test_fit_ota_of_a_garbled_block_run_fails(tmp_path, damage):
+    folders, names = write_block_runs(str(tmp_path))
+    path = os.path.join(folders["ota_dc"], names[2])
+    if damage == "missing":
+        os.remove(path)
+    else:
+        with open(path) as handle:
+            lines = handle.readlines()
+        if damage == "number":
+            fields = lines[5].split()
+            fields[3] = "0.3x"
+            lines[5] = " ".join(fields) + "\n"
+        else:
+            lines[0] = lines[0].replace("v(xamp.d1)", "v(xamp.d3)")
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+    with pytest.raises(measure.MeasureError):
+        model.fit_ota(folders["ota_ac"], folders["ota_dc"], names, folders["cmfb_dc"], folders["cmfb_ac"])
+
+
+def test_fit_ota_without_its_first_stage_nets_fails(tmp_path):
+    folders, names = write_block_runs(str(tmp_path), op_text=OP_TEXT.replace("v(xota.xamp.d1) = 3.461e-01\n", ""))
+    with pytest.raises(measure.MeasureError, match="d1"):
+        model.fit_ota(folders["ota_ac"], folders["ota_dc"], names, folders["cmfb_dc"], folders["cmfb_ac"])
+
+
+# gate replay
+
+def test_gate_period_takes_the_last_period():
+    period = 1 / model.LO
+    time = np.linspace(0, 12 * period, 12 * 400 + 1)
+    value = 0.6 + 0.6 * np.cos(2 * math.pi * time / period + 0.3)
+    grid, last = fit.gate_period(time, value, period, 12, 2e-3)
+    assert grid[-1] == pytest.approx(period)
+    assert last[0] == pytest.approx(0.6 + 0.6 * math.cos(0.3), abs=1e-4)
+
+
+def test_gate_period_refuses_a_moving_or_short_record():
+    period = 1 / model.LO
+    time = np.linspace(0, 12 * period, 12 * 400 + 1)
+    with pytest.raises(fit.FitError, match="periodic"):
+        fit.gate_period(time, 0.6 + 0.6 * np.cos(2 * math.pi * time / period) + time / period * 0.01, period, 12, 2e-3)
+    with pytest.raises(fit.FitError, match="shorter"):
+        fit.gate_period(time[: 10 * 400], np.zeros(10 * 400), period, 12, 2e-3)
+
+
+def test_gate_harmonics_of_a_known_wave():
+    period = 1 / model.LO
+    time = np.linspace(0, period, 401)
+    value = 0.6 + 0.4 * np.cos(2 * np.pi * time / period) - 0.1 * np.sin(6 * np.pi * time / period)
+    mean, cosine, sine = fit.harmonics(value, model.GATE_HARMONICS)
+    assert mean == pytest.approx(0.6, abs=1e-9)
+    assert cosine[0] == pytest.approx(0.4, abs=1e-9)
+    assert sine[2] == pytest.approx(-0.1, abs=1e-9)
+    assert abs(sine[0]) < 1e-9 and abs(cosine[2]) < 1e-9
+
+
+def test_gate_replay_rebuilds_a_pulse():
+    period = 1 / model.LO
+    time = np.linspace(0, period, 401)
+    edge = 30e-12
+    value = np.clip(np.minimum((time - 0.1 * period) / edge, (0.35 * period - time) / edge), 0, 1) * 1.2
+    mean, cosine, sine = fit.harmonics(value, model.GATE_HARMONICS)
+    order = np.arange(1, cosine.size + 1)
+    phase = 2 * np.pi * np.outer(time, order) / period
+    rebuilt = mean + (np.cos(phase) * cosine + np.sin(phase) * sine).sum(axis=1)
+    assert fit.high_level(rebuilt) == pytest.approx(fit.high_level(value), abs=5e-3)
+    assert np.max(np.abs(rebuilt - value)) < 0.05
+
+
+def test_gate_harmonics_need_enough_samples():
+    with pytest.raises(fit.FitError):
+        fit.harmonics(np.zeros(20), model.GATE_HARMONICS)
+
+
+# gains, droop and IIP3
+
+def write_tone(folder, name, frequency, gain_i_db, gain_q_db, stop=105e-9, settle_error=0.0):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    amplitudes = [model.SOURCE * 10 ** (gain / 20) for gain in (gain_i_db, gain_q_db)]
+    drift = 1 + settle_error * np.exp(-time / 20e-9)
+    i_value = amplitudes[0] * drift * np.cos(2 * math.pi * frequency * time)
+    q_value = amplitudes[1] * drift * np.sin(2 * math.pi * frequency * time)
+    write_record(os.path.join(folder, f"{name}.dat"), model.OUTPUTS, time,
+                 [0.3 + i_value / 2, 0.3 - i_value / 2, 0.3 + q_value / 2, 0.3 - q_value / 2])
+
+
+def test_channel_gains_of_known_tones(tmp_path):
+    write_tone(str(tmp_path), "run", 20e6, 8.6, 8.1)
+    gains, _ = model.channel_gains(str(tmp_path), "run", 20e6, 55e-9, 10e-9, 0.02)
+    assert gains == pytest.approx([8.6, 8.1], abs=1e-3)
+
+
+def test_channel_gains_refuse_an_unsettled_or_missing_run(tmp_path):
+    write_tone(str(tmp_path), "run", 20e6, 8.6, 8.1, settle_error=0.5)
+    with pytest.raises(measure.MeasureError, match="settled"):
+        model.channel_gains(str(tmp_path), "run", 20e6, 55e-9, 10e-9, 0.02)
+    with pytest.raises(measure.MeasureError):
+        model.channel_gains(str(tmp_path), "none", 20e6, 55e-9, 10e-9, 0.02)
+
+
+@pytest.mark.parametrize("model_gains, transistor_gains, expected", [
+    ([8.6, 8.5], [8.4, 8.4], 0.2), ([8.5, 8.6], [8.4, 8.4], 0.2),
+    ([8.6, 8.6], [8.3, 8.5], 0.3), ([8.6, 8.6], [8.5, 8.3], 0.3),
+    ([8.0, 8.9], [8.4, 8.4], 0.5), ([8.9, 8.0], [8.4, 8.4], 0.5)])
+def test_gain_error_is_the_worse_channel_in_either_order(model_gains, transistor_gains, expected):
+    assert model.gain_error(model_gains, transistor_gains) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("high, low, expected", [
+    ([8.6, 8.5], [8.8, 8.9], 0.4), ([8.5, 8.6], [8.9, 8.8], 0.4),
+    ([8.6, 8.6], [9.3, 8.7], 0.7), ([8.6, 8.6], [8.7, 9.3], 0.7)])
+def test_droop_is_the_worse_channel_in_either_order(high, low, expected):
+    assert model.if_droop(high, low) == pytest.approx(expected)
+
+
+def test_gain_error_and_droop_need_both_channels():
+    with pytest.raises(measure.MeasureError):
+        model.gain_error([8.6], [8.4, 8.4])
+    with pytest.raises(measure.MeasureError):
+        model.if_droop([8.6, 8.6], [])
+
 
 def cubic(time, iip3_dbm, lead_deg=0.0):
     return records.cubic(time, iip3_dbm, TONE_V, GAIN, lead_deg)
@@ -81,7 +502,7 @@ def write_twotone(folder, in_phase, quadrature):
     time = np.arange(90e-9, 1.15e-6 + STEP / 2, STEP)
     i_value, q_value = in_phase(time), quadrature(time)
     columns = [0.3 + i_value / 2, 0.3 - i_value / 2, 0.3 + q_value / 2, 0.3 - q_value / 2]
-    write_record(os.path.join(folder, "twotone.dat"), COLUMNS, time, columns)
+    write_record(os.path.join(folder, "twotone.dat"), model.OUTPUTS, time, columns)
 
 
 @pytest.mark.parametrize("iip3_dbm", [3.1, 8.4, 15.9])
@@ -110,93 +531,30 @@ def test_model_iip3_refuses_a_missing_record(tmp_path):
         model.model_iip3(str(tmp_path))
 
 
-# block-run files and the recorded IIP3
-
-def write_op(folder, text):
-    with open(os.path.join(folder, "op.txt"), "w") as handle:
-        handle.write(text)
-
-
-OP = """v(in_p) = 2.027e-01
-v(in_n) = 2.027e-01
-v(out_p) = 2.994e-01
-v(out_n) = 2.994e-01
-i(vdrive_p) = -2.271e-04
-i(vdrive_n) = -2.271e-04
-"""
+def test_output_range_inside_and_outside_the_fit(tmp_path):
+    write_twotone(tmp_path, lambda time: cubic(time, 12.0), lambda time: cubic(time, 12.0, 90.0))
+    low, high = model.output_range(str(tmp_path), "twotone.dat")
+    assert 0.15 < low < 0.3 < high < 0.45
+    write_twotone(tmp_path, lambda time: 1.5 * np.cos(2 * math.pi * 3e6 * time), lambda time: 0 * time)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        model.output_range(str(tmp_path), "twotone.dat")
 
 
-def test_operating_point_is_read(tmp_path):
-    write_op(tmp_path, OP)
-    values = model.read_op(str(tmp_path))
-    assert values["v(in_p)"] == pytest.approx(0.2027)
-    assert values["i(vdrive_n)"] == pytest.approx(-2.271e-4)
+# block-run files
 
-
-@pytest.mark.parametrize("text", [None, "", OP.replace("2.994e-01\ni(vdrive_p)", "2.9x4e-01\ni(vdrive_p)"),
-                                  "\n".join(OP.splitlines()[:-1])])
-def test_operating_point_missing_or_garbled_fails(tmp_path, text):
-    if text is not None:
-        write_op(tmp_path, text)
+def test_operating_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_op(str(tmp_path))
+    with open(os.path.join(tmp_path, "op.txt"), "w") as handle:
+        handle.write(OP_TEXT.replace("2.994e-01\ni(vdrive_p)", "2.9x4e-01\ni(vdrive_p)"))
     with pytest.raises(measure.MeasureError):
         model.read_op(str(tmp_path))
 
 
-def test_garbled_switch_sweep_fails(tmp_path):
-    path = os.path.join(tmp_path, "switch.dat")
-    with open(path, "w") as handle:
-        handle.write(" v-sweep v(xcore.g_ip) i(vx_ip)\n 0.0 0.0 1e-9\n 5e-3 oops 1e-9\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(path, ["v(xcore.g_ip)", "i(vx_ip)"])
-
-
-def test_recorded_iip3(tmp_path):
-    path = os.path.join(tmp_path, "record.txt")
-    with open(path, "w") as handle:
-        handle.write("# a comment line\ntt 15.9\nss_hot 8.4\n")
-    assert model.recorded_iip3(path, "ss_hot") == 8.4
-    with pytest.raises(measure.MeasureError):
-        model.recorded_iip3(path, "ff_cold")
-    with pytest.raises(measure.MeasureError):
-        model.recorded_iip3(os.path.join(tmp_path, "none.txt"), "tt")
-    with open(path, "w") as handle:
-        handle.write("tt fifteen\n")
-    with pytest.raises(measure.MeasureError):
-        model.recorded_iip3(path, "tt")
-
-
-def test_committed_record_holds_every_corner():
-    root = os.path.join(os.path.dirname(__file__), "..")
-    for corner, value in [("tt", 15.9), ("ss_hot", 8.4), ("ss_cold", 7.4), ("ff_cold", 15.0)]:
-        assert model.recorded_iip3(os.path.join(root, model.RECORD), corner) == value
-
-
-# gate replay
-
-def test_gate_harmonics_of_a_known_wave():
-    period = 1 / model.LO
-    time = np.linspace(0, period, 401)
-    value = 0.6 + 0.4 * np.cos(2 * np.pi * time / period) - 0.1 * np.sin(6 * np.pi * time / period)
-    mean, cosine, sine = model.harmonics(value)
-    assert mean == pytest.approx(0.6, abs=1e-9)
-    assert cosine[0] == pytest.approx(0.4, abs=1e-9)
-    assert sine[2] == pytest.approx(-0.1, abs=1e-9)
-    assert abs(sine[0]) < 1e-9 and abs(cosine[2]) < 1e-9
-
-
-def test_gate_replay_rebuilds_a_pulse():
-    period = 1 / model.LO
-    time = np.linspace(0, period, 401)
-    edge = 30e-12
-    value = np.clip(np.minimum((time - 0.1 * period) / edge, (0.35 * period - time) / edge), 0, 1) * 1.2
-    mean, cosine, sine = model.harmonics(value)
-    order = np.arange(1, cosine.size + 1)
-    phase = 2 * np.pi * np.outer(time, order) / period
-    rebuilt = mean + (np.cos(phase) * cosine + np.sin(phase) * sine).sum(axis=1)
-    assert model.high_level(rebuilt) == pytest.approx(model.high_level(value), abs=5e-3)
-    assert np.max(np.abs(rebuilt - value)) < 0.05
-
-
-def test_gate_harmonics_need_enough_samples():
-    with pytest.raises(measure.MeasureError):
-        model.harmonics(np.zeros(20))
+def test_kit_path_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(measure.MeasureError, match="PDK_ROOT"):
+        model.kit_osdi()
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model.kit_osdi()
