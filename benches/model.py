@@ -25,6 +25,8 @@ TONE_DBM = -25.0
 GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
 CHANNELS = [("v(if_i_p)", "v(if_i_n)"), ("v(if_q_p)", "v(if_q_n)")]
 OUTPUTS = [name for pair in CHANNELS for name in pair]
+OUTPUT_NODES = ["if_i_p", "if_i_n", "if_q_p", "if_q_n"]
+INPUT_NODES = ["x_ip", "x_in", "x_qp", "x_qn"]
 
 # core transient: LO periods run, and the last two compared
 CORE_PERIODS = 12
@@ -44,9 +46,13 @@ OUTPUT_LOW, OUTPUT_HIGH, OUTPUT_STEP = 0.15, 0.45, 0.01
 PULL_STEPS, PULL_STEP = 3, 0.01
 INPUT_STEPS = 40
 # The output stage is fitted over this much current either side of its operating point, or
-# over 0.8 of the current that m6 can give up before it cuts off, whichever is less.
-OUTPUT_WINDOW = 0.4e-3
+# over 0.8 of the current that m6 can give up before it cuts off, whichever is less, and with the
+# output this far either side of its level. The model runs must keep their outputs inside it.
+OUTPUT_WINDOW = 0.3e-3
+OUTPUT_REACH = 0.12
 HEADROOM_SHARE = 0.8
+# the input pair's curvature is fitted a fifth beyond the first stage's swing in the output-stage fit
+PAIR_SHARE = 1.2
 CMFB_SPAN = 0.02
 CMFB_TOP = 30e6
 # the common-mode loop is compared over the IF band, where its ripple mixes the products back
@@ -195,6 +201,7 @@ OTA_AC = """* OTA block run: loop closed through RF at DC only, AC drive at the 
 .options itl1=500
 """ + SUPPLIES + """
 @ota@
+@nodeset@
 vpin_p pin_p out_p dc 0 ac 0
 vpin_n pin_n out_n dc 0 ac 0
 xnet fb_p fb_n out_p out_n 0 tia_network
@@ -418,6 +425,7 @@ xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo_low
 xdut rf lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n vcm ibias en vdd vdd_lo 0 gurquad_model
 xload_i if_i_p if_i_n 0 bench_load
 xload_q if_q_p if_q_n 0 bench_load
+@nodeset@
 """
 
 MODEL_TONE = """* Gurquad model: tone at LO + @offset_mhz@ MHz
@@ -554,15 +562,24 @@ def fit_ota(ac_folder, dc_folder, dc_names, cmfb_dc_folder, cmfb_ac_folder):
     c = np.concatenate([table["v(pull)"]] * 2) - pull0
     v = np.concatenate([table["v(held)"]] * 2) - out0
     current = -np.concatenate([table["i(vout_p)"], table["i(vout_n)"]])
-    constant, output, output_rms, output_points = fit.fit_output_stage(x, c, v, current, window)
+    constant, output, limits, output_rms, output_points = fit.fit_output_stage(x, c, v, current, window, OUTPUT_REACH)
     figures.update(output_window_ua=1e6 * window, m6_headroom_ua=1e6 * headroom, output_fit_rms_ua=1e6 * output_rms,
                    output_fit_points=output_points)
+
+    # the input pair's own curvature, at the operating point's pull and output levels
+    vid = table["v(in_p)"] - table["v(in_n)"] - (op["v(in_p)"] - op["v(in_n)"])
+    centre = (np.abs(table["v(pull)"] - pull0) < 1e-6) & (np.abs(table["v(held)"] - out0) < 1e-6)
+    first = np.concatenate([table["v(xamp.d1)"][centre], table["v(xamp.d2)"][centre]]) - first0
+    swing = np.concatenate([vid[centre], -vid[centre]])
+    reached = np.abs(first) <= PAIR_SHARE * limits[0] / fit.LIMIT_SHARE
+    pair_gain, pair_x2, pair_x3, pair_error = fit.fit_pair(swing, first, float(np.max(np.abs(swing[reached]))))
+    figures.update(pair_gain=pair_gain, pair_fit_error_pct=100 * pair_error)
 
     # first stage and Miller compensation from the AC run
     runs = ota_ac_runs(ac_folder)
     crossover, _ = loop_crossover(runs)
     figures["loop_crossover_mhz"] = crossover / 1e6
-    fixed = {"gm6": output["gm6"], "go": output["go"], "rs": rs, "cmc": capacitances["cmc"]}
+    fixed = {"gm6": output["a100"], "go": output["a001"], "rs": rs, "cmc": capacitances["cmc"]}
     linear, errors = fit.fit_open_loop(runs["frequency"], runs["drive"], runs["output"], fixed,
                                        FIT_MARGIN * fit.CROSSOVER_SHARE * crossover)
     figures["open_loop_identified_pct"] = 100 * max(errors.values())
@@ -571,6 +588,11 @@ def fit_ota(ac_folder, dc_folder, dc_names, cmfb_dc_folder, cmfb_ac_folder):
     gain_miss, phase_miss = fit.open_loop_miss(runs["frequency"], runs["drive"]["v"], model_gain,
                                                fit.CROSSOVER_SHARE * crossover)
     figures.update(open_loop_fit_error_pct=100 * gain_miss, open_loop_fit_error_deg=phase_miss)
+    # the first stage's DC gain of the AC fit and of the DC run must agree
+    figures["pair_gain_error_pct"] = 100 * abs(linear["gm1"] / (2 * linear["g1"]) / pair_gain - 1)
+    if figures["pair_gain_error_pct"] > 100 * fit.OPEN_LOOP_GAIN:
+        raise fit.FitError(f"first-stage gain of the AC fit ({linear['gm1'] / (2 * linear['g1']):.3f}) and of the "
+                           f"DC run ({pair_gain:.3f}) differ")
     cin_cm, cin_cm_error = fit.fit_capacitance(runs["frequency"], runs["input_common"], ADMITTANCE_BAND)
     cin_dm, cin_dm_error = fit.fit_capacitance(runs["frequency"], runs["input_differential"], ADMITTANCE_BAND)
     figures.update(cin_cm_pf=1e12 * cin_cm, cin_dm_pf=1e12 * cin_dm, cin_cm_error_pct=100 * cin_cm_error,
@@ -580,9 +602,9 @@ def fit_ota(ac_folder, dc_folder, dc_names, cmfb_dc_folder, cmfb_ac_folder):
         "cin_cm": max(cin_cm, 0.0), "cin_dm": max(cin_dm, 0.0),
         "sink_p": -op["i(vdrive_p)"], "sink_n": -op["i(vdrive_n)"],
         "offset": op["v(in_p)"] - op["v(in_n)"],
-        **linear,
-        "out0": out0, "i0": -constant, "co": linear["co"], "rs": rs,
-        **output,
+        **linear, "pair_x2": pair_x2, "pair_x3": pair_x3,
+        "out0": out0, "i0": -constant, "rs": rs,
+        **output, "x_limit": limits[0], "c_limit": limits[1], "v_limit": limits[2],
         "gmc": cmfb["gmc"], "gp": cmfb["gp"], **capacitances, "cm_offset": cmfb["sense0"] - op["v(vcm)"],
     }
     poles = fit.open_loop_poles(linear, fixed, load[0].real, 0.0)
@@ -671,16 +693,23 @@ def model_iip3(folder):
     return worst
 
 
-def output_range(folder, name):
-    """Lowest and highest level of the model's outputs in a run, which must stay inside the
-    range its output stage was fitted over."""
+def output_range(folder, name, level):
+    """Lowest and highest level of the model's outputs in a run, which must stay within
+    OUTPUT_REACH of the level its output stage was fitted around."""
     run = measure.read_table(os.path.join(folder, name), OUTPUTS)
     low = min(float(run[column].min()) for column in OUTPUTS)
     high = max(float(run[column].max()) for column in OUTPUTS)
-    if low < OUTPUT_LOW or high > OUTPUT_HIGH:
+    if low < level - OUTPUT_REACH or high > level + OUTPUT_REACH:
         raise measure.MeasureError(f"{name}: model outputs reach {low:.3f} to {high:.3f} V, outside the "
-                                   f"{OUTPUT_LOW} to {OUTPUT_HIGH} V of the output-stage fit")
+                                   f"{level - OUTPUT_REACH:.3f} to {level + OUTPUT_REACH:.3f} V of the output-stage fit")
     return low, high
+
+
+def nodeset(outputs, output_level, inputs, input_level):
+    """A .nodeset line that starts the model's operating point at the block runs' levels: from
+    zero, the output stage's polynomial is far outside its fit and Newton can settle elsewhere."""
+    return ".nodeset " + " ".join([f"v({node})={output_level:.6g}" for node in outputs]
+                                  + [f"v({node})={input_level:.6g}" for node in inputs])
 
 
 def fourier_source(name, node, value, period):
@@ -745,7 +774,7 @@ def main(folder):
 
     # OTA: operating point and AC runs in the TIA's own network
     ota_folder = simulate(os.path.join(folder, "ota_ac"), "ota_ac",
-                          fill(OTA_AC, cards="", ota=TRANSISTOR_OTA, inner=" ".join([PULL] + FIRST),
+                          fill(OTA_AC, cards="", ota=TRANSISTOR_OTA, nodeset="", inner=" ".join([PULL] + FIRST),
                                first=" ".join(FIRST)))
     op = read_op(ota_folder)
     out0, pull0, vid0, input_level, output_low, output_high = operating_point(op)
@@ -812,14 +841,17 @@ def main(folder):
     # the model OTA in the OTA's own AC block run
     cards = fill(MODEL_CARDS, switch=card(switch), ota=card(ota))
     check_folder = simulate(os.path.join(folder, "ota_ac_model"), "ota_ac_model",
-                            fill(OTA_AC, cards=cards, ota=MODEL_OTA, inner="", first=""), model=True)
+                            fill(OTA_AC, cards=cards, ota=MODEL_OTA, inner="", first="",
+                                 nodeset=nodeset(["out_p", "out_n", "pin_p", "pin_n"], out0, ["in_p", "in_n"],
+                                                 input_level)), model=True)
     try:
         check = check_ota(check_folder, ota_fit["runs"], ota_fit["crossover"])
     except fit.FitError as error:
         raise measure.MeasureError(f"model OTA: {error}") from None
 
     # model runs
-    top = fill(MODEL_TOP, switch=card(switch), ota=card(ota), gates="\n".join(gates), core_rf=core_rf)
+    top = fill(MODEL_TOP, switch=card(switch), ota=card(ota), gates="\n".join(gates), core_rf=core_rf,
+               nodeset=nodeset(OUTPUT_NODES, out0, [f"xdut.{node}" for node in INPUT_NODES], input_level))
     saves = " ".join(f"v(xdut.{gate})" for gate in GATES)
     high_folder = simulate(os.path.join(folder, "model_20mhz"), "model_20mhz", fill(
         MODEL_TONE, offset_mhz=20, top=top, frequency=LO + IF_HIGH, stop="105n", start="0", name="model_20mhz",
@@ -838,10 +870,12 @@ def main(folder):
         MODEL_TONE, offset_mhz=1, top=top, frequency=LO + IF_LOW, stop="1150n", start="90n", name="model_1mhz",
         saves=""), model=True)
     model_low, _ = channel_gains(low_folder, "model_1mhz", IF_LOW, SETTLE_LOW, SHIFT_LOW, SETTLED_LOW_DB)
+    output_range(high_folder, "model_20mhz.dat", out0)
+    output_range(low_folder, "model_1mhz.dat", out0)
 
     tones_folder = simulate(os.path.join(folder, "model_twotone"), "twotone", fill(MODEL_TWOTONE, top=top), model=True)
     iip3 = model_iip3(tones_folder)
-    swing_low, swing_high = output_range(tones_folder, "twotone.dat")
+    swing_low, swing_high = output_range(tones_folder, "twotone.dat", out0)
 
     transistor = transistor_gains(os.path.join(folder, "mixer"))
 
@@ -880,14 +914,17 @@ def main(folder):
     for gate in GATES:
         measure.figure(f"gate_high_{gate[2:]}_v", levels[gate])
     measure.figure("gate_level_error_mv", 1e3 * worst_level)
-    for name in ["gm1", "g1", "gm6", "gm8", "go", "gmc", "gp"]:
+    for name in ["gm1", "g1", "gmc", "gp"]:
         measure.figure(f"ota_{name}_ms", 1e3 * ota[name])
+    for name, label in [("a100", "gm6"), ("a010", "gm8"), ("a001", "go")]:
+        measure.figure(f"ota_{label}_ms", 1e3 * ota[name])
+    measure.figure("ota_pair_x2", ota["pair_x2"])
+    measure.figure("ota_pair_x3", ota["pair_x3"])
     measure.figure("ota_f1_mhz", 1e-6 * ota["f1"])
     for name in ["cgd1", "cm", "co", "cp", "cmc"]:
         measure.figure(f"ota_{name}_pf", 1e12 * ota[name])
     measure.figure("ota_rz_kohm", 1e-3 * ota["rz"])
-    for name in ["gm6_x2", "gm6_x3", "gm6_v", "gm6_x2v", "gm6_v2", "gm8_c2", "gm8_c3", "gm8_v", "gm8_c2v", "gm8_v2",
-                 "go_v2", "go_v3"]:
+    for name in fit.OUTPUT_TERMS:
         measure.figure(f"ota_{name}", ota[name])
     # a complex pair is printed once, as its magnitude
     for pole in sorted((pole for pole in ota_fit["poles"] if pole.imag >= 0), key=abs):

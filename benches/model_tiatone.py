@@ -62,6 +62,14 @@ TIAS = {
 }
 
 
+def nodeset(deck):
+    """The model deck's .nodeset, moved from the mixer's inner TIA inputs to this bench's."""
+    lines = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
+    if len(lines) != 1 or "v(xdut.x_ip)=" not in lines[0]:
+        raise measure.MeasureError("the model deck does not hold one .nodeset of its outputs and inputs")
+    return lines[0].replace("v(xdut.", "v(")
+
+
 def model_cards(deck):
     """The fitted .model cards of a model bench deck."""
     cards = [line for line in deck.splitlines() if re.match(r"\.model gurquad_(switch|ota)_fit ", line)]
@@ -97,7 +105,8 @@ def settled_products(path, low, high, settle, window):
 def run(model_folder, folder):
     """Both OTAs at both tone pairs; the model bench's run folder gives the corner and the fit."""
     with open(os.path.join(model_folder, "model_20mhz", "model_20mhz.sp")) as handle:
-        cards = model_cards(handle.read())
+        deck = handle.read()
+    cards = model_cards(deck) + "\n" + nodeset(deck)
     results = {}
     for low, high, step, settle, window in PAIRS:
         for kind, (tia_i, tia_q) in TIAS.items():

@@ -150,30 +150,47 @@ def switch_capacitances(x_off, x_on, gate_to_x, rf_to_x, rf, n, tolerance=0.1):
 
 # OTA output stage
 
-OUTPUT_TERMS = {
-    "gm6": (1, 0, 0), "gm6_x2": (2, 0, 0), "gm6_x3": (3, 0, 0),
-    "gm6_v": (1, 0, 1), "gm6_x2v": (2, 0, 1), "gm6_v2": (1, 0, 2),
-    "gm8": (0, 1, 0), "gm8_c2": (0, 2, 0), "gm8_c3": (0, 3, 0),
-    "gm8_v": (0, 1, 1), "gm8_c2v": (0, 2, 1), "gm8_v2": (0, 1, 2),
-    "go": (0, 0, 1), "go_v2": (0, 0, 2), "go_v3": (0, 0, 3),
-}
+def output_terms(order=7, pull_order=3):
+    """Exponents (i, j, k) of x^i c^j v^k in the output stage's polynomial, as in the Verilog-A:
+    up to the seventh order in all, the pull-down's swing up to the third, and no term of both the
+    first stage's and the pull-down's swing.
+
+    A cubic alone misses the TIA-alone two-tone products by up to 2.5 times: the products are a
+    fraction of a microampere of the stage's current, and a cubic fitted over the two-tone swing
+    misses the stage by that much along its path."""
+    terms = [(i, 0, k) for i in range(1, order + 1) for k in range(0, order + 1 - i)]
+    terms += [(0, j, k) for j in range(1, pull_order + 1) for k in range(0, order + 1 - j)]
+    terms += [(0, 0, k) for k in range(1, order + 1)]
+    return {f"a{i}{j}{k}": (i, j, k) for i, j, k in terms}
 
 
-def sunk(coefficients, x, c, v):
+OUTPUT_TERMS = output_terms()
+LIMIT_SHARE = 3.0
+
+
+def limited(swing, limit):
+    return limit * np.tanh(np.asarray(swing, dtype=float) / limit)
+
+
+def sunk(coefficients, limits, x, c, v):
     """Current a half circuit sinks at its output beyond its operating point, as in the Verilog-A."""
+    x, c, v = (limited(swing, limit) for swing, limit in zip((x, c, v), limits))
     total = 0.0
     for name, (i, j, k) in OUTPUT_TERMS.items():
         total = total + coefficients[name] * x ** i * c ** j * v ** k
     return total
 
 
-def fit_output_stage(x, c, v, current, window, bound=OUTPUT_STAGE):
+def fit_output_stage(x, c, v, current, window, reach, bound=OUTPUT_STAGE):
     """The output stage's polynomial from the open-loop DC run of both halves.
 
     x is the first stage's swing at the second stage's gate, c the pull-down gates' swing and v
     the output's swing, each from the operating point; current is the current sunk at the output.
-    Only points whose current lies within window of the operating point's are fitted, and the
-    result fails when its RMS miss passes bound times window or a term is not identified."""
+    Only points whose current lies within window of the operating point's, and whose output lies
+    within reach of its operating point, are fitted. The result
+    fails when its RMS miss passes bound times window or a term is not identified.
+    Returns the current at the operating point, the coefficients, the tanh limits of x, c and v,
+    the RMS miss and the number of points fitted."""
     x, c, v, current = (np.asarray(array, dtype=float).ravel() for array in (x, c, v, current))
     if not (x.size == c.size == v.size == current.size) or x.size == 0:
         raise FitError("output-stage sweep columns differ in length")
@@ -182,25 +199,53 @@ def fit_output_stage(x, c, v, current, window, bound=OUTPUT_STAGE):
     centre = np.argmin(x ** 2 + c ** 2 + v ** 2)
     if x[centre] ** 2 + c[centre] ** 2 + v[centre] ** 2 > 1e-6:
         raise FitError("output-stage sweep does not pass through its operating point")
-    keep = np.abs(current - current[centre]) <= window
+    keep = (np.abs(current - current[centre]) <= window) & (np.abs(v) <= reach * (1 + 1e-9))
+    ranges = [float(np.max(np.abs(swing[keep]))) for swing in (x, c, v)]
+    unswept = [name for name, size in zip("xcv", ranges) if size == 0]
+    if unswept:
+        raise FitError("output-stage terms not identified: the sweep holds " + ", ".join(unswept))
+    limits = [LIMIT_SHARE * size for size in ranges]
+    x_kept, c_kept, v_kept = (limited(swing[keep], limit) for swing, limit in zip((x, c, v), limits))
     names = list(OUTPUT_TERMS)
-    columns = [x[keep] ** i * c[keep] ** j * v[keep] ** k for i, j, k in OUTPUT_TERMS.values()]
+    columns = [x_kept ** i * c_kept ** j * v_kept ** k for i, j, k in OUTPUT_TERMS.values()]
     basis = np.column_stack([np.ones(keep.sum())] + columns)
     if keep.sum() <= 4 * basis.shape[1]:
         raise FitError(f"output-stage sweep has only {keep.sum()} points in its window")
     scale = np.max(np.abs(basis), axis=0)
-    if np.any(scale == 0):
-        raise FitError("output-stage terms not identified: " + ", ".join(
-            name for name, size in zip(["i0"] + names, scale) if size == 0))
     solution, _, _, _ = np.linalg.lstsq(basis / scale, current[keep], rcond=None)
     residual = basis / scale @ solution - current[keep]
     rms = float(np.sqrt(np.mean(residual ** 2)))
     if rms > bound * window:
         raise FitError(f"output stage misses by {1e6 * rms:.2f} uA RMS, more than {100 * bound:g} % of its window")
-    # each term's standard error at the edge of the sweep, as a share of the window
-    identification(basis / scale, residual / window, ["i0"] + names, bound=OUTPUT_STAGE)
+    # each term's standard error at the edge of the fitted range, where the high orders weigh most,
+    # as a share of the window
+    identification(basis / scale, residual / window, ["i0"] + names)
     coefficients = dict(zip(names, solution[1:] / scale[1:]))
-    return float(solution[0] / scale[0]), coefficients, rms, int(keep.sum())
+    return float(solution[0] / scale[0]), coefficients, limits, rms, int(keep.sum())
+
+
+def fit_pair(vid, x, span, bound=OUTPUT_STAGE):
+    """The first stage's DC gain from the input to the second stage's gate, and its square and
+    cubic terms relative to the linear one, x = -gain (u + q2 u^2 + q3 u^3) with u = vid, fitted
+    with two more orders over |vid| up to span; the error is the RMS miss relative to the swing."""
+    vid, x = np.asarray(vid, dtype=float), np.asarray(x, dtype=float)
+    keep = np.abs(vid) <= span
+    if keep.sum() < 12 or np.unique(vid[keep]).size < 12:
+        raise FitError("first-stage sweep has too few input levels")
+    basis = np.column_stack([vid[keep] ** order for order in range(6)])
+    scale = np.max(np.abs(basis), axis=0)
+    solution, _, _, _ = np.linalg.lstsq(basis / scale, x[keep], rcond=None)
+    residual = basis / scale @ solution - x[keep]
+    swing = float(np.max(np.abs(x[keep])))
+    error = float(np.sqrt(np.mean(residual ** 2)) / swing)
+    if error > bound:
+        raise FitError(f"first stage misses by {100 * error:.2f} % of its swing")
+    identification(basis / scale, residual / swing, ["offset", "linear", "square", "cubic", "fourth", "fifth"],
+                   bound=bound)
+    linear, square, cubic = solution[1:4] / scale[1:4]
+    if linear >= 0:
+        raise FitError("first stage does not invert from in_p to the second stage's gate")
+    return float(-linear), float(square / linear), float(cubic / linear), error
 
 
 # OTA linear half circuit
@@ -253,6 +298,11 @@ def fit_open_loop(frequency, drive, output, fixed, top):
         return dict(zip(OPEN_LOOP_PARAMETERS, np.exp(logs)))
 
     def residual(logs):
+        # a start far from the answer can overflow on its way; such a step is not finite and is refused
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            return misses(logs)
+
+    def misses(logs):
         xd, xo, idr, io = half_circuit(unpack(logs), fixed, band)
         ratios = [(xd + xo * v_drive) / x_drive, xo * v_output / x_output,
                   (idr + io * v_drive) / i_drive, io * v_output / i_output]

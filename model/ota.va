@@ -21,6 +21,9 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     parameter real offset = 0;
     parameter real g1 = 1e-3 from (0:inf);
     parameter real cgd1 = 0 from [0:inf);
+    // the input pair's square and cubic terms, relative to its linear one
+    parameter real pair_x2 = 0;
+    parameter real pair_x3 = 0;
 
     // Miller compensation, rz in series with cm
     parameter real rz = 1e3 from [0:inf);
@@ -33,26 +36,30 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     parameter real co = 1e-12 from [0:inf);
     parameter real rs = 1e4 from (0:inf);
 
-    // second stage, in the first stage's swing x and the output's swing v
-    parameter real gm6 = 5e-3;
-    parameter real gm6_x2 = 0;
-    parameter real gm6_x3 = 0;
-    parameter real gm6_v = 0;
-    parameter real gm6_x2v = 0;
-    parameter real gm6_v2 = 0;
+    // Output stage: the current a half circuit sinks beyond its operating point is a polynomial in
+    // the first stage's swing x, the pull-down gates' swing c and the output's swing v, with a_ijk
+    // the coefficient of x^i c^j v^k, up to the seventh order in all and the third in c. a100 is
+    // the second stage's transconductance and a200, a300 its square and cubic terms, a010 the
+    // pull-down's transconductance and a011 its cross term with the output, a001 the output
+    // conductance. m6 and m8 share no term.
+    parameter real a100 = 0, a101 = 0, a102 = 0, a103 = 0, a104 = 0, a105 = 0, a106 = 0;
+    parameter real a200 = 0, a201 = 0, a202 = 0, a203 = 0, a204 = 0, a205 = 0;
+    parameter real a300 = 0, a301 = 0, a302 = 0, a303 = 0, a304 = 0;
+    parameter real a400 = 0, a401 = 0, a402 = 0, a403 = 0;
+    parameter real a500 = 0, a501 = 0, a502 = 0;
+    parameter real a600 = 0, a601 = 0;
+    parameter real a700 = 0;
+    parameter real a010 = 0, a011 = 0, a012 = 0, a013 = 0, a014 = 0, a015 = 0, a016 = 0;
+    parameter real a020 = 0, a021 = 0, a022 = 0, a023 = 0, a024 = 0, a025 = 0;
+    parameter real a030 = 0, a031 = 0, a032 = 0, a033 = 0, a034 = 0;
+    parameter real a001 = 0, a002 = 0, a003 = 0, a004 = 0, a005 = 0, a006 = 0, a007 = 0;
 
-    // pull-down, in the CMFB's swing c at its gate and the output's swing v
-    parameter real gm8 = 2e-3;
-    parameter real gm8_c2 = 0;
-    parameter real gm8_c3 = 0;
-    parameter real gm8_v = 0;
-    parameter real gm8_c2v = 0;
-    parameter real gm8_v2 = 0;
-
-    // output conductance of the three devices together
-    parameter real go = 1e-4;
-    parameter real go_v2 = 0;
-    parameter real go_v3 = 0;
+    // Each swing passes a plain tanh before the polynomial, at three times the range it was fitted
+    // over, so the current stays bounded far from the operating point (at start-up, for one); the
+    // fit takes the tanh's own curvature with the rest.
+    parameter real x_limit = 0.1 from (0:inf);
+    parameter real c_limit = 0.1 from (0:inf);
+    parameter real v_limit = 0.5 from (0:inf);
 
     // CMFB: transconductance from the sensed common mode, its output conductance and capacitance,
     // the Miller capacitors from the pull-down gates to each output, and the sensed level at balance
@@ -62,17 +69,29 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     parameter real cmc = 0 from [0:inf);
     parameter real cm_offset = 0;
 
-    real sense, c;
+    real sense, c, u;
 
-    // current a half circuit sinks at its output, from the swings of its first stage and output
+    // current a half circuit sinks at its output beyond its operating point
     analog function real sunk;
-        input x, c, v, gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2,
-              gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3;
-        real x, c, v, gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2,
-             gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3;
-        sunk = x*(gm6 + gm6_x2*x + gm6_x3*x*x + gm6_v*v + gm6_x2v*x*v + gm6_v2*v*v)
-               + c*(gm8 + gm8_c2*c + gm8_c3*c*c + gm8_v*v + gm8_c2v*c*v + gm8_v2*v*v)
-               + v*(go + go_v2*v + go_v3*v*v);
+        input x_swing, c_swing, v_swing, x_limit, c_limit, v_limit;
+        real x_swing, c_swing, v_swing, x_limit, c_limit, v_limit;
+        real x, c, v;
+        begin
+            x = x_limit*tanh(x_swing/x_limit);
+            c = c_limit*tanh(c_swing/c_limit);
+            v = v_limit*tanh(v_swing/v_limit);
+            sunk = x*(a100 + v*(a101 + v*(a102 + v*(a103 + v*(a104 + v*(a105 + v*a106)))))
+                    + x*(a200 + v*(a201 + v*(a202 + v*(a203 + v*(a204 + v*a205))))
+                    + x*(a300 + v*(a301 + v*(a302 + v*(a303 + v*a304)))
+                    + x*(a400 + v*(a401 + v*(a402 + v*a403))
+                    + x*(a500 + v*(a501 + v*a502)
+                    + x*(a600 + v*a601
+                    + x*(a700)))))))
+                 + c*(a010 + v*(a011 + v*(a012 + v*(a013 + v*(a014 + v*(a015 + v*a016)))))
+                    + c*(a020 + v*(a021 + v*(a022 + v*(a023 + v*(a024 + v*a025))))
+                    + c*(a030 + v*(a031 + v*(a032 + v*(a033 + v*a034))))))
+                 + v*(a001 + v*(a002 + v*(a003 + v*(a004 + v*(a005 + v*(a006 + v*a007))))));
+        end
     endfunction
 
     analog begin
@@ -85,8 +104,11 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
         // The gate-drain current enters first_p alone: the input admittance above already holds
         // what it draws from the input.
         I(lag, vss) <+ V(lag, vss) + ddt(V(lag, vss))/(2*`M_PI*f1) - (V(in_p, in_n) - offset);
-        I(first_p, vss) <+ gm1*V(lag, vss)/2 + g1*V(first_p, vss) - cgd1*ddt(V(in_p, vss) - V(first_p, vss));
-        I(first_n, vss) <+ -gm1*V(lag, vss)/2 + g1*V(first_n, vss) - cgd1*ddt(V(in_n, vss) - V(first_n, vss));
+        u = V(lag, vss);
+        I(first_p, vss) <+ gm1*u*(1 + pair_x2*u + pair_x3*u*u)/2 + g1*V(first_p, vss)
+                           - cgd1*ddt(V(in_p, vss) - V(first_p, vss));
+        I(first_n, vss) <+ -gm1*u*(1 - pair_x2*u + pair_x3*u*u)/2 + g1*V(first_n, vss)
+                           - cgd1*ddt(V(in_n, vss) - V(first_n, vss));
 
         // Miller compensation
         I(first_p, zero_p) <+ V(first_p, zero_p)/rz;
@@ -102,10 +124,10 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
         I(pull, out_n) <+ cmc*ddt(V(pull, out_n));
 
         // outputs
-        I(out_p, vss) <+ -i0 + co*ddt(V(out_p, vss)) + sunk(V(first_p, vss), c, V(out_p, vss) - out0,
-            gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2, gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3);
-        I(out_n, vss) <+ -i0 + co*ddt(V(out_n, vss)) + sunk(V(first_n, vss), c, V(out_n, vss) - out0,
-            gm6, gm6_x2, gm6_x3, gm6_v, gm6_x2v, gm6_v2, gm8, gm8_c2, gm8_c3, gm8_v, gm8_c2v, gm8_v2, go, go_v2, go_v3);
+        I(out_p, vss) <+ -i0 + co*ddt(V(out_p, vss))
+                         + sunk(V(first_p, vss), c, V(out_p, vss) - out0, x_limit, c_limit, v_limit);
+        I(out_n, vss) <+ -i0 + co*ddt(V(out_n, vss))
+                         + sunk(V(first_n, vss), c, V(out_n, vss) - out0, x_limit, c_limit, v_limit);
         I(out_p, out_n) <+ V(out_p, out_n)/(2*rs);
     end
 endmodule

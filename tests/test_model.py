@@ -116,38 +116,71 @@ def test_identification_refuses_two_parameters_that_move_alike():
 
 # output stage
 
-def output_sweep(v_values, coefficients, constant=-0.227e-3):
-    x, c, v = np.meshgrid(np.linspace(-0.06, 0.06, 41), np.linspace(-0.03, 0.03, 7), v_values, indexing="ij")
-    return x, c, v, constant + fit.sunk(coefficients, x, c, v)
+COEFFICIENTS = dict.fromkeys(fit.OUTPUT_TERMS, 0.0)
+COEFFICIENTS.update(a100=7.5e-3, a200=0.032, a300=0.035, a101=3.5e-3, a201=9e-3, a102=-4e-3, a400=-0.1, a500=0.05,
+                    a010=2.5e-3, a020=0.0105, a030=5.7e-3, a011=1.2e-3, a021=2.7e-3, a012=-2.2e-3,
+                    a001=0.55e-3, a002=-0.34e-3, a003=1.1e-3, a005=0.02)
+GRID = (0.06, 0.03, 0.15)
 
 
-COEFFICIENTS = {"gm6": 7.5e-3, "gm6_x2": 0.032, "gm6_x3": 0.035, "gm6_v": 3.5e-3, "gm6_x2v": 9e-3, "gm6_v2": -4e-3,
-                "gm8": 2.5e-3, "gm8_c2": 0.0105, "gm8_c3": 5.7e-3, "gm8_v": 1.2e-3, "gm8_c2v": 2.7e-3,
-                "gm8_v2": -2.2e-3, "go": 0.55e-3, "go_v2": -0.34e-3, "go_v3": 1.1e-3}
+def output_sweep(v_values, coefficients=COEFFICIENTS, constant=-0.227e-3):
+    x, c, v = np.meshgrid(np.linspace(-GRID[0], GRID[0], 41), np.linspace(-GRID[1], GRID[1], 7), v_values,
+                          indexing="ij")
+    limits = [fit.LIMIT_SHARE * size for size in GRID]
+    return x, c, v, constant + fit.sunk(coefficients, limits, x, c, v)
 
 
 def test_output_stage_recovers_its_polynomial():
-    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31), COEFFICIENTS)
-    constant, coefficients, rms, points = fit.fit_output_stage(x, c, v, current, 0.4e-3)
+    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31))
+    constant, coefficients, limits, rms, points = fit.fit_output_stage(x, c, v, current, 1e-2, 1.0)
     assert constant == pytest.approx(-0.227e-3, rel=1e-6)
-    for name, value in COEFFICIENTS.items():
-        assert coefficients[name] == pytest.approx(value, rel=1e-4), name
-    assert rms < 1e-9 and points > 1000
+    assert limits == pytest.approx([3 * size for size in GRID])
+    # each term's miss, at the edge of the sweep, below a picoampere
+    for name, (i, j, k) in fit.OUTPUT_TERMS.items():
+        edge = GRID[0] ** i * GRID[1] ** j * GRID[2] ** k
+        assert abs(coefficients[name] - COEFFICIENTS[name]) * edge < 1e-12, name
+    assert rms < 1e-9 and points == x.size
+
+
+def test_output_stage_window_keeps_the_points_near_the_operating_point():
+    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31))
+    _, _, limits, _, points = fit.fit_output_stage(x, c, v, current, 0.4e-3, 0.12)
+    inside = (np.abs(current - current[20, 3, 15]) <= 0.4e-3) & (np.abs(v) <= 0.12 + 1e-12)
+    assert points == inside.sum() < x.size
+    assert limits[2] == pytest.approx(3 * 0.12)
 
 
 def test_output_stage_with_the_outputs_held_fails():
     # the outputs at the operating point alone leave every term in v unidentified
-    x, c, v, current = output_sweep(np.array([0.0]), COEFFICIENTS)
+    x, c, v, current = output_sweep(np.array([0.0]))
     with pytest.raises(fit.FitError, match="not identified"):
-        fit.fit_output_stage(x, c, v, current, 0.4e-3)
+        fit.fit_output_stage(x, c, v, current, 1e-2, 1.0)
 
 
 def test_output_stage_fails_past_its_bound():
-    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31), COEFFICIENTS)
-    # a kink at the operating point, which no polynomial follows
-    current = current + 3e-3 * np.abs(x)
+    x, c, v, current = output_sweep(np.linspace(-0.15, 0.15, 31))
+    # a step of 50 uA at the operating point, which no polynomial follows
+    current = current + 50e-6 * np.sign(x)
     with pytest.raises(fit.FitError, match="misses"):
-        fit.fit_output_stage(x, c, v, current, 0.4e-3)
+        fit.fit_output_stage(x, c, v, current, 0.4e-3, 1.0)
+
+
+@pytest.mark.parametrize("square, cubic", [(-0.13, -50.0), (0.2, 30.0)])
+def test_pair_recovers_its_curvature(square, cubic):
+    vid = np.linspace(-0.01, 0.01, 81)
+    x = -8.0 * (vid + square * vid ** 2 + cubic * vid ** 3)
+    gain, fitted_square, fitted_cubic, error = fit.fit_pair(vid, x, 0.006)
+    assert gain == pytest.approx(8.0, rel=1e-6)
+    assert fitted_square == pytest.approx(square, rel=1e-4)
+    assert fitted_cubic == pytest.approx(cubic, rel=1e-4)
+
+
+def test_pair_refuses_a_stage_that_does_not_invert_or_a_short_sweep():
+    vid = np.linspace(-0.01, 0.01, 81)
+    with pytest.raises(fit.FitError, match="invert"):
+        fit.fit_pair(vid, 8.0 * vid, 0.006)
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.fit_pair(vid[:5], -8.0 * vid[:5], 0.006)
 
 
 # open loop
@@ -287,7 +320,12 @@ v(xota.xamp.d2) = 3.461e-01
 """
 
 
-def write_block_runs(root, coefficients=COEFFICIENTS, op_text=OP_TEXT):
+# a first stage of gain 8 swept to 10 mV: 80 mV at the second stage's gate
+LIMITS = [3 * 8 * (0.01 + 0.13 * 1e-4 + 50 * 1e-6), 3 * 0.03, 3 * 0.15]
+OTA_COEFFICIENTS = dict(COEFFICIENTS, a100=FIXED["gm6"], a001=FIXED["go"])
+
+
+def write_block_runs(root, coefficients=OTA_COEFFICIENTS, op_text=OP_TEXT):
     folders = {name: os.path.join(root, name) for name in ["ota_ac", "ota_dc", "cmfb_dc", "cmfb_ac"]}
     for folder in folders.values():
         os.makedirs(folder)
@@ -319,13 +357,14 @@ def write_block_runs(root, coefficients=COEFFICIENTS, op_text=OP_TEXT):
     held = 0.2994 + np.arange(-15, 16) * 0.01
     for index, pull in enumerate(0.3631 + np.arange(-3, 4) * 0.01):
         grid_vid, grid_held = np.meshgrid(vid, held, indexing="ij")
-        x = -8 * grid_vid
-        sourced_p = 0.227e-3 - fit.sunk(coefficients, x, pull - 0.3631, grid_held - 0.2994)
-        sourced_n = 0.227e-3 - fit.sunk(coefficients, -x, pull - 0.3631, grid_held - 0.2994)
+        x = -8 * (grid_vid - 0.13 * grid_vid ** 2 - 50 * grid_vid ** 3)
+        x_n = -8 * (-grid_vid - 0.13 * grid_vid ** 2 + 50 * grid_vid ** 3)
+        sourced_p = 0.227e-3 - fit.sunk(coefficients, LIMITS, x, pull - 0.3631, grid_held - 0.2994)
+        sourced_n = 0.227e-3 - fit.sunk(coefficients, LIMITS, x_n, pull - 0.3631, grid_held - 0.2994)
         name = f"ota_dc_{index}.dat"
         names.append(name)
         columns = [0.2027 + grid_vid / 2, 0.2027 - grid_vid / 2, np.full(x.shape, pull), grid_held, sourced_p,
-                   sourced_n, 0.3461 + x, 0.3461 - x]
+                   sourced_n, 0.3461 + x, 0.3461 + x_n]
         write_record(os.path.join(folders["ota_dc"], name), ["v(in_p)", "v(in_n)", "v(pull)", "v(held)", "i(vout_p)",
                                                              "i(vout_n)", "v(xamp.d1)", "v(xamp.d2)"],
                      np.arange(x.size), [column.ravel() for column in columns])
@@ -347,9 +386,13 @@ def test_fit_ota_of_known_block_runs(tmp_path):
     folders, names = write_block_runs(str(tmp_path))
     parameters, extra, figures = model.fit_ota(folders["ota_ac"], folders["ota_dc"], names, folders["cmfb_dc"],
                                                folders["cmfb_ac"])
-    for name, value in {**LINEAR, **COEFFICIENTS, "rs": 9.8e3, "gmc": 0.67e-3, "gp": 42e-6, "cp": 1.25e-12,
-                        "cmc": 0.56e-12, "cin_cm": 5e-12, "cin_dm": 19e-12, "sink_p": 2.271e-4}.items():
+    for name, value in {**LINEAR, "rs": 9.8e3, "gmc": 0.67e-3, "gp": 42e-6, "cp": 1.25e-12, "cmc": 0.56e-12,
+                        "cin_cm": 5e-12, "cin_dm": 19e-12, "sink_p": 2.271e-4, "pair_x2": -0.13, "pair_x3": -50.0,
+                        "a100": FIXED["gm6"], "a200": 0.032, "a011": 1.2e-3, "a001": FIXED["go"]}.items():
         assert parameters[name] == pytest.approx(value, rel=2e-3), name
+    # the fit's tanh limits follow its own window, not those the runs were written with, so the
+    # cubic takes a little of the difference
+    assert parameters["a300"] == pytest.approx(0.035, rel=0.05)
     assert parameters["i0"] == pytest.approx(0.227e-3, rel=1e-6)
     assert parameters["out0"] == pytest.approx(0.2994)
     assert parameters["cm_offset"] == pytest.approx(-0.0006, abs=1e-6)
@@ -533,11 +576,14 @@ def test_model_iip3_refuses_a_missing_record(tmp_path):
 
 def test_output_range_inside_and_outside_the_fit(tmp_path):
     write_twotone(tmp_path, lambda time: cubic(time, 12.0), lambda time: cubic(time, 12.0, 90.0))
-    low, high = model.output_range(str(tmp_path), "twotone.dat")
-    assert 0.15 < low < 0.3 < high < 0.45
-    write_twotone(tmp_path, lambda time: 1.5 * np.cos(2 * math.pi * 3e6 * time), lambda time: 0 * time)
+    low, high = model.output_range(str(tmp_path), "twotone.dat", 0.3)
+    assert 0.18 < low < 0.3 < high < 0.42
+    # the same swing around a level 0.1 V higher reaches past the fit
     with pytest.raises(measure.MeasureError, match="outside"):
-        model.output_range(str(tmp_path), "twotone.dat")
+        model.output_range(str(tmp_path), "twotone.dat", 0.2)
+    write_twotone(tmp_path, lambda time: 0.3 * np.cos(2 * math.pi * 3e6 * time), lambda time: 0 * time)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        model.output_range(str(tmp_path), "twotone.dat", 0.3)
 
 
 # block-run files
