@@ -679,18 +679,20 @@ def if_droop(high, low):
 
 
 def model_iip3(folder):
+    """The worst IIP3 of I and Q from the model's two-tone run, and the larger of each product (V)."""
     run = measure.read_table(os.path.join(folder, "twotone.dat"), OUTPUTS)
     time = run["scale"]
     start, stop = twotone.SETTLE, twotone.SETTLE + twotone.WINDOW
-    worst = math.inf
+    worst, largest = math.inf, [0.0, 0.0]
     for positive, negative in CHANNELS:
         value = run[positive] - run[negative]
-        _, _, late = twotone.intercepts(time, value, start, stop, TONE_DBM)
+        _, products, late = twotone.intercepts(time, value, start, stop, TONE_DBM)
         _, _, early = twotone.intercepts(time, value, start - twotone.SHIFT, stop - twotone.SHIFT, TONE_DBM)
         if max(abs(a - b) for a, b in zip(late, early)) > SETTLED_IIP3_DB:
             raise measure.MeasureError("model two-tone run not settled")
         worst = min([worst] + late)
-    return worst
+        largest = [max(a, b) for a, b in zip(largest, products)]
+    return worst, largest
 
 
 def output_range(folder, name, level):
@@ -874,7 +876,7 @@ def main(folder):
     output_range(low_folder, "model_1mhz.dat", out0)
 
     tones_folder = simulate(os.path.join(folder, "model_twotone"), "twotone", fill(MODEL_TWOTONE, top=top), model=True)
-    iip3 = model_iip3(tones_folder)
+    iip3, products = model_iip3(tones_folder)
     swing_low, swing_high = output_range(tones_folder, "twotone.dat", out0)
 
     transistor = transistor_gains(os.path.join(folder, "mixer"))
@@ -895,6 +897,8 @@ def main(folder):
         print(f"model: recorded transistor IIP3 at {corner} is a {recorded_kind}")
     else:
         print(f"model: no iip3_agreement_db: {recorded_error}", file=sys.stderr)
+    measure.figure("im3_1mhz_uv", 1e6 * products[0])
+    measure.figure("im3_7mhz_uv", 1e6 * products[1])
     measure.figure("twotone_output_low_v", swing_low)
     measure.figure("twotone_output_high_v", swing_high)
 

@@ -551,14 +551,18 @@ def write_twotone(folder, in_phase, quadrature):
 @pytest.mark.parametrize("iip3_dbm", [3.1, 8.4, 15.9])
 def test_model_iip3_of_a_known_cubic(tmp_path, iip3_dbm):
     write_twotone(tmp_path, lambda time: cubic(time, iip3_dbm), lambda time: cubic(time, iip3_dbm, 90.0))
-    assert model.model_iip3(str(tmp_path)) == pytest.approx(iip3_dbm, abs=0.1)
+    iip3, products = model.model_iip3(str(tmp_path))
+    assert iip3 == pytest.approx(iip3_dbm, abs=0.1)
+    # a memoryless cubic makes equal products at 1 and 7 MHz, 3/4 of its cubic term at the tone level
+    expected = GAIN * 0.75 * 4 / (3 * records.ip3_amplitude(iip3_dbm) ** 2) * TONE_V ** 3
+    assert products == pytest.approx([expected, expected], rel=0.02)
 
 
 def test_model_iip3_takes_the_worse_channel(tmp_path):
     write_twotone(tmp_path, lambda time: cubic(time, 12.0), lambda time: cubic(time, 9.0, 90.0))
-    assert model.model_iip3(str(tmp_path)) == pytest.approx(9.0, abs=0.1)
+    assert model.model_iip3(str(tmp_path))[0] == pytest.approx(9.0, abs=0.1)
     write_twotone(tmp_path, lambda time: cubic(time, 9.0), lambda time: cubic(time, 12.0, 90.0))
-    assert model.model_iip3(str(tmp_path)) == pytest.approx(9.0, abs=0.1)
+    assert model.model_iip3(str(tmp_path))[0] == pytest.approx(9.0, abs=0.1)
 
 
 def test_model_iip3_refuses_a_record_that_moves(tmp_path):
