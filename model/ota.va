@@ -1,7 +1,4 @@
-// Gurquad OTA macromodel: differential gain with the dominant pole and the RZ zero,
-// the output pole, the pole of RZ and the feedforward zero,
-// output limits around the common mode, a CMFB loop of its own gain and pole,
-// input capacitance and the DC input sinks.
+// Gurquad OTA macromodel, two half circuits around the operating point of the block runs
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -9,52 +6,91 @@
 module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
     inout in_p, in_n, out_p, out_n, vcm, vss;
     electrical in_p, in_n, out_p, out_n, vcm, vss;
-    electrical first, second, third, common;
+    electrical lag, first_p, first_n, zero_p, zero_n, pull;
 
-    // differential gain, poles and zeros (Hz; a negative zero lies in the right half plane)
-    parameter real gain = 1000 from (0:inf);
-    parameter real pole1 = 1e5 from (0:inf);
-    parameter real pole2 = 1e8 from (0:inf);
-    parameter real pole3 = 1e9 from (0:inf);
-    parameter real zero = 1e9 exclude 0;
-    parameter real feedforward = -1e10 exclude 0;
-
-    // swing of each output above and below its common mode before it limits
-    parameter real swing_up = 0.5 from (0:inf);
-    parameter real swing_down = 0.5 from (0:inf);
-    parameter real sharpness = 1 from [1:inf);
-
-    // CMFB loop gain and pole, and the common mode it settles at with vcm at zero
-    parameter real cm_gain = 10 from (0:inf);
-    parameter real cm_pole = 1e7 from (0:inf);
-    parameter real cm_offset = 0;
-
-    // input capacitance, each input to vss and between the inputs
+    // input capacitance, each input to vss and between the inputs, and the DC input sinks
     parameter real cin_cm = 0 from [0:inf);
     parameter real cin_dm = 0 from [0:inf);
-
-    // DC sinks from each input
     parameter real sink_p = 0;
     parameter real sink_n = 0;
 
-    real half, sense;
+    // first stage: input transconductance with its lag, offset, output conductance, and the input
+    // pair's gate-drain capacitance
+    parameter real gm1 = 0.02 from (0:inf);
+    parameter real f1 = 1e9 from (0:inf);
+    parameter real offset = 0;
+    parameter real g1 = 1e-3 from (0:inf);
+    parameter real cgd1 = 0 from [0:inf);
+    // the input pair's square and cubic terms, relative to its linear one
+    parameter real pair_x2 = 0;
+    parameter real pair_x3 = 0;
 
-    // a tanh limit of adjustable sharpness: x (tanh(v)/v)^(1/n) with v = |x/swing|^n,
-    // which is tanh itself at n = 1 and keeps the middle straighter above it
-    analog function real limited;
-        input x, up, down, sharpness;
-        real x, up, down, sharpness;
-        real swing, w, v;
+    // Miller compensation, rz in series with cm
+    parameter real rz = 1e3 from [0:inf);
+    parameter real cm = 8e-12 from (0:inf);
+
+    // output node: level and sourced current at the operating point, capacitance, and the CMFB's
+    // sense resistors (one a side)
+    parameter real out0 = 0.3;
+    parameter real i0 = 0;
+    parameter real co = 1e-12 from [0:inf);
+    parameter real rs = 1e4 from (0:inf);
+
+    // Output stage: the current a half circuit sinks beyond its operating point is a polynomial in
+    // the first stage's swing x, the pull-down gates' swing c and the output's swing v, with a_ijk
+    // the coefficient of x^i c^j v^k, up to the seventh order in all and the third in c. a100 is
+    // the second stage's transconductance and a200, a300 its square and cubic terms, a010 the
+    // pull-down's transconductance and a011 its cross term with the output, a001 the output
+    // conductance. m6 and m8 share no term.
+    parameter real a100 = 0, a101 = 0, a102 = 0, a103 = 0, a104 = 0, a105 = 0, a106 = 0;
+    parameter real a200 = 0, a201 = 0, a202 = 0, a203 = 0, a204 = 0, a205 = 0;
+    parameter real a300 = 0, a301 = 0, a302 = 0, a303 = 0, a304 = 0;
+    parameter real a400 = 0, a401 = 0, a402 = 0, a403 = 0;
+    parameter real a500 = 0, a501 = 0, a502 = 0;
+    parameter real a600 = 0, a601 = 0;
+    parameter real a700 = 0;
+    parameter real a010 = 0, a011 = 0, a012 = 0, a013 = 0, a014 = 0, a015 = 0, a016 = 0;
+    parameter real a020 = 0, a021 = 0, a022 = 0, a023 = 0, a024 = 0, a025 = 0;
+    parameter real a030 = 0, a031 = 0, a032 = 0, a033 = 0, a034 = 0;
+    parameter real a001 = 0, a002 = 0, a003 = 0, a004 = 0, a005 = 0, a006 = 0, a007 = 0;
+
+    // Each swing passes a plain tanh before the polynomial, at three times the range it was fitted
+    // over, so the current stays bounded far from the operating point (at start-up, for one); the
+    // fit takes the tanh's own curvature with the rest.
+    parameter real x_limit = 0.1 from (0:inf);
+    parameter real c_limit = 0.1 from (0:inf);
+    parameter real v_limit = 0.5 from (0:inf);
+
+    // CMFB: transconductance from the sensed common mode, its output conductance and capacitance,
+    // the Miller capacitors from the pull-down gates to each output, and the sensed level at balance
+    parameter real gmc = 1e-4 from (0:inf);
+    parameter real gp = 1e-5 from (0:inf);
+    parameter real cp = 0 from [0:inf);
+    parameter real cmc = 0 from [0:inf);
+    parameter real cm_offset = 0;
+
+    real sense, c, u;
+
+    // current a half circuit sinks at its output beyond its operating point
+    analog function real sunk;
+        input x_swing, c_swing, v_swing, x_limit, c_limit, v_limit;
+        real x_swing, c_swing, v_swing, x_limit, c_limit, v_limit;
+        real x, c, v;
         begin
-            swing = (x > 0) ? up : down;
-            w = x*x/(swing*swing);
-            // pow() is kept away from zero, where its derivative is not finite
-            if (w < 1e-12)
-                limited = x;
-            else begin
-                v = pow(w, sharpness/2);
-                limited = x*pow(tanh(v)/v, 1/sharpness);
-            end
+            x = x_limit*tanh(x_swing/x_limit);
+            c = c_limit*tanh(c_swing/c_limit);
+            v = v_limit*tanh(v_swing/v_limit);
+            sunk = x*(a100 + v*(a101 + v*(a102 + v*(a103 + v*(a104 + v*(a105 + v*a106)))))
+                    + x*(a200 + v*(a201 + v*(a202 + v*(a203 + v*(a204 + v*a205))))
+                    + x*(a300 + v*(a301 + v*(a302 + v*(a303 + v*a304)))
+                    + x*(a400 + v*(a401 + v*(a402 + v*a403))
+                    + x*(a500 + v*(a501 + v*a502)
+                    + x*(a600 + v*a601
+                    + x*(a700)))))))
+                 + c*(a010 + v*(a011 + v*(a012 + v*(a013 + v*(a014 + v*(a015 + v*a016)))))
+                    + c*(a020 + v*(a021 + v*(a022 + v*(a023 + v*(a024 + v*a025))))
+                    + c*(a030 + v*(a031 + v*(a032 + v*(a033 + v*a034))))))
+                 + v*(a001 + v*(a002 + v*(a003 + v*(a004 + v*(a005 + v*(a006 + v*a007))))));
         end
     endfunction
 
@@ -64,21 +100,34 @@ module gurquad_ota(in_p, in_n, out_p, out_n, vcm, vss);
         I(in_n, vss) <+ sink_n + cin_cm*ddt(V(in_n, vss));
         I(in_p, in_n) <+ cin_dm*ddt(V(in_p, in_n));
 
-        // poles and zeros, as unit-conductance state nodes
-        I(first, vss) <+ V(first, vss) + ddt(V(first, vss))/(2*`M_PI*pole1) - gain*V(in_p, in_n);
-        I(second, vss) <+ V(second, vss) + ddt(V(second, vss))/(2*`M_PI*pole2)
-                          - V(first, vss) - ddt(V(first, vss))/(2*`M_PI*zero);
-        I(third, vss) <+ V(third, vss) + ddt(V(third, vss))/(2*`M_PI*pole3)
-                         - V(second, vss) - ddt(V(second, vss))/(2*`M_PI*feedforward);
+        // first stage: in_p rising lowers first_p, which lowers the current out_p sinks.
+        // The gate-drain current enters first_p alone: the input admittance above already holds
+        // what it draws from the input.
+        I(lag, vss) <+ V(lag, vss) + ddt(V(lag, vss))/(2*`M_PI*f1) - (V(in_p, in_n) - offset);
+        u = V(lag, vss);
+        I(first_p, vss) <+ gm1*u*(1 + pair_x2*u + pair_x3*u*u)/2 + g1*V(first_p, vss)
+                           - cgd1*ddt(V(in_p, vss) - V(first_p, vss));
+        I(first_n, vss) <+ -gm1*u*(1 - pair_x2*u + pair_x3*u*u)/2 + g1*V(first_n, vss)
+                           - cgd1*ddt(V(in_n, vss) - V(first_n, vss));
 
-        // CMFB on the sensed output common mode
+        // Miller compensation
+        I(first_p, zero_p) <+ V(first_p, zero_p)/rz;
+        I(zero_p, out_p) <+ cm*ddt(V(zero_p, out_p));
+        I(first_n, zero_n) <+ V(first_n, zero_n)/rz;
+        I(zero_n, out_n) <+ cm*ddt(V(zero_n, out_n));
+
+        // CMFB, with V(pull) the swing of the pull-down gates
         sense = (V(out_p, vss) + V(out_n, vss))/2;
-        I(common, vss) <+ V(common, vss) + ddt(V(common, vss))/(2*`M_PI*cm_pole)
-                          - cm_offset - cm_gain*(V(vcm, vss) - sense);
+        c = V(pull, vss);
+        I(pull, vss) <+ gp*c + cp*ddt(c) - gmc*(sense - V(vcm, vss) - cm_offset);
+        I(pull, out_p) <+ cmc*ddt(V(pull, out_p));
+        I(pull, out_n) <+ cmc*ddt(V(pull, out_n));
 
-        // outputs, each limited on its own side of the common mode
-        half = V(third, vss)/2;
-        V(out_p, vss) <+ V(common, vss) + limited(half, swing_up, swing_down, sharpness);
-        V(out_n, vss) <+ V(common, vss) + limited(-half, swing_up, swing_down, sharpness);
+        // outputs
+        I(out_p, vss) <+ -i0 + co*ddt(V(out_p, vss))
+                         + sunk(V(first_p, vss), c, V(out_p, vss) - out0, x_limit, c_limit, v_limit);
+        I(out_n, vss) <+ -i0 + co*ddt(V(out_n, vss))
+                         + sunk(V(first_n, vss), c, V(out_n, vss) - out0, x_limit, c_limit, v_limit);
+        I(out_p, out_n) <+ V(out_p, out_n)/(2*rs);
     end
 endmodule
