@@ -12,7 +12,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTED := build/pex/switch_core.spice
 COSIM := build/gurquad_ctrl_cosim.vvp
 
-.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if
+.PHONY: mixer sim test unit signoff pending plots clean layout layout-png twotone droop logic flow cosim compression plots-model model model-if montecarlo
 
 mixer: $(EXTRACTED)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
@@ -93,8 +93,9 @@ $(EXTRACTED): layout/switch_core.tcl layout/merge_fingers.py circuits/switch_cor
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/switch_core.gds doc/switch_core_layout.png
 
-# two tones at LO + 3 and LO + 5 MHz, -25 dBm each, the four corners side by side on one core each
-# (20 to 24 CPU minutes a corner); logs in build/twotone_CORNER.log
+# two tones at LO + 3 and LO + 5 MHz at -25 and -19 dBm each, the four corners side by side on one
+# core each; logs in build/twotone_CORNER.log. The record model/twotone_iip3.txt is written only
+# when every corner gave its figures.
 twotone: $(EXTRACTED)
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
 	for corner in $$corners; do \
@@ -102,19 +103,34 @@ twotone: $(EXTRACTED)
 			> build/twotone_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	$(PYTHON) benches/corners.py twotone build $$corners && exit $$status
+	if [ $$status -ne 0 ]; then $(PYTHON) benches/corners.py twotone build $$corners; \
+		echo "twotone: a run failed, model/twotone_iip3.txt not written" >&2; exit 1; fi; \
+	$(PYTHON) benches/corners.py twotone build $$corners --record model/twotone_iip3.txt
 
-# gain at LO + 1 MHz against the mixer bench's LO + 20 MHz, the four corners side by side on one core each
+# gain at LO + 1 MHz against the mixer bench's LO + 20 MHz, the four corners side by side on one core each.
+# signoff's exit status also judges rows that the runs were not made for (power_mw away from tt), so
+# the table decides: it fails when a corner's run gave no figures.
 droop: $(EXTRACTED)
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
 	for corner in $$corners; do \
 		signoff sim $(CONFIG) mixer droop --corner $$corner --samples 0 -j 1 --out build/droop_$$corner \
 			> build/droop_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	$(PYTHON) benches/corners.py droop build $$corners && exit $$status
+	for pid in $$pids; do wait $$pid; done; \
+	$(PYTHON) benches/corners.py droop build $$corners
 
 # one tone at LO + 20 MHz stepped from -40 to -3 dBm, input P1dB (about 15 CPU minutes);
 # make compression CORNER=ss_hot for another corner
 compression: $(EXTRACTED)
 	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 -j 1 --out build/compression_$(CORNER)
+
+# mixer bench with 30 mismatch samples at tt and at ss_hot, and the mean, sigma and worst of the
+# signed I/Q errors; MONTECARLO_JOBS cores. A sample that misses a row still counts, so the
+# statistics decide: they fail when a sample gave no figures.
+MONTECARLO_JOBS ?= 3
+montecarlo: $(EXTRACTED)
+	@mkdir -p build; status=0; for corner in tt ss_hot; do \
+		signoff sim $(CONFIG) mixer --corner $$corner --samples 30 -j $(MONTECARLO_JOBS) \
+			--out build/montecarlo_$$corner > build/montecarlo_$$corner.log 2>&1; \
+		$(PYTHON) benches/montecarlo.py build/montecarlo_$$corner $$corner 30 || status=1; \
+	done; exit $$status

@@ -14,9 +14,12 @@
 
 * I TIA opened at the pull-down gates (pull_y the CMFB output, pull_x the gates)
 * and between the OTA outputs (y) and the CMFB sense, network and loads (x)
+* The input sinks and the wire loads stay in, so the open loops sit at the closed OTA's operating point.
 .subckt opened_tia in_p in_n x_p x_n vcm ib vdd vss drive_pv drive_pi drive_vp drive_vn drive_ip drive_in
 xamp in_p in_n y_p y_n pull_x ib vdd vss ota_amplifier
 xcmfb x_p x_n vcm pull_y ib vdd vss ota_cmfb
+xsinks in_p in_n ib vdd vss ota_sinks
+xwires in_p in_n x_p x_n pull_x ib vss ota_wires
 epull pull_x pull_y drive_pv 0 1
 gpull 0 pull_x drive_pi 0 1
 einj_p x_p y_p drive_vp 0 1

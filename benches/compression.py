@@ -10,7 +10,9 @@ LO = 2.4e9
 IF = 20e6
 RF = LO + IF
 SOURCE_RESISTANCE = 50.0
-SETTLE = 55e-9
+# After 55 ns the gain at -9 dBm still moved by 0.051 dB (ss_hot) and 0.053 dB (ff_cold) in 10 ns
+# (make compression, extracted core), so every level now settles for 105 ns.
+SETTLE = 105e-9
 SHIFT = 10e-9
 PERIOD_IF = 1.0 / IF
 # The curve falls about 0.7 dB per dB near the point, so 0.05 dB of drift moves it by less than 0.1 dB.

@@ -1,4 +1,4 @@
-* Gurquad compression bench: tone at LO + 20 MHz stepped from -40 to -3 dBm, 55 ns settling, one IF period each
+* Gurquad compression bench: tone at LO + 20 MHz stepped from -40 to -3 dBm, 105 ns settling, one IF period each
 .include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
@@ -34,12 +34,12 @@ xload_q if_q_p if_q_n 0 bench_load
 .control
 set wr_singlescale
 set wr_vecnames
-* Each level is a fresh transient from the operating point. Points before 40 ns are not kept,
-* since the post-script's earliest window opens at 45 ns.
+* Each level is a fresh transient from the operating point. Points before 90 ns are not kept,
+* since the post-script's earliest window opens at 95 ns.
 foreach level -40 -30 -20 -16 -13 -11 -9 -7 -5 -3
   alterparam ptone = $level
   reset
-  tran 1p 105n 40n 2p
+  tran 1p 155n 90n 2p
   set file = compression_{$level}.dat
   wrdata $file v(rf_src) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
   echo "tone_dbm = $level"

@@ -15,9 +15,12 @@
 .param rin_low=15
 
 * I TIA opened between the OTA outputs (y) and the CMFB sense, network and loads (x)
+* The input sinks and the wire loads stay in, so the open loop sits at the closed OTA's operating point.
 .subckt opened_tia in_p in_n x_p x_n vcm ib vdd vss drive_vp drive_vn drive_ip drive_in
 xamp in_p in_n y_p y_n pull ib vdd vss ota_amplifier
 xcmfb x_p x_n vcm pull ib vdd vss ota_cmfb
+xsinks in_p in_n ib vdd vss ota_sinks
+xwires in_p in_n x_p x_n pull ib vss ota_wires
 einj_p x_p y_p drive_vp 0 1
 einj_n x_n y_n drive_vn 0 1
 ginj_p 0 x_p drive_ip 0 1

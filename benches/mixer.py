@@ -1,5 +1,7 @@
 """Mixer bench figures: gain, I/Q errors, power and switch-gate windows."""
 
+import cmath
+import math
 import os
 import sys
 
@@ -16,6 +18,18 @@ SETTLED_DEG = 0.1
 SETTLED_DB = 0.02
 PERIOD_IF = 1.0 / IF
 GATES = ["g_ip", "g_qp", "g_in", "g_qn"]
+
+
+def signed_phase_error_deg(in_phase, quadrature):
+    """Q's lead over I less 90 deg, wrapped to +-180 deg."""
+    if in_phase == 0 or quadrature == 0:
+        raise measure.MeasureError("phase of a zero amplitude")
+    lead = math.degrees(cmath.phase(quadrature) - cmath.phase(in_phase))
+    return measure.wrap_deg(lead - 90.0)
+
+
+def signed_gain_error_db(in_phase, quadrature):
+    return measure.gain_db(quadrature, abs(in_phase))
 
 
 def main(folder):
@@ -45,6 +59,10 @@ def main(folder):
     measure.figure("gain_db", measure.gain_db(quadrature, SOURCE))
     measure.figure("phase_error_deg", measure.phase_error_deg(in_phase, quadrature))
     measure.figure("gain_error_db", measure.gain_error_db(in_phase, quadrature))
+
+    # signed I/Q errors for the Monte Carlo statistics: Q's lead past 90 deg, and Q's gain over I's
+    measure.figure("phase_error_signed_deg", signed_phase_error_deg(in_phase, quadrature))
+    measure.figure("gain_error_signed_db", signed_gain_error_db(in_phase, quadrature))
 
     # output common mode against vcm
     common = [measure.average(time, run[column], start, stop) for column in columns[:4]]

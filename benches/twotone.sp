@@ -1,4 +1,4 @@
-* Gurquad two-tone bench: tones at LO + 3 and LO + 5 MHz, 150 ns settling, 1 us window
+* Gurquad two-tone bench: tones at LO + 3 and LO + 5 MHz at -25 and -19 dBm, 150 ns settling, 1 us window
 .include circuits/ota.spice
 .include circuits/tia.spice
 .include circuits/gurquad.spice
@@ -37,9 +37,16 @@ xload_q if_q_p if_q_n 0 bench_load
 .control
 set wr_singlescale
 set wr_vecnames
-print tone_dbm tone_mv
-* Points before 90 ns are not kept: the post-script's earliest window opens at 100 ns.
-tran 1p 1150n 90n 2p
-wrdata twotone.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
+* Each level is a fresh transient from the operating point. Points before 90 ns are not kept,
+* since the post-script's earliest window opens at 100 ns.
+foreach level -25 -19
+  alterparam ptone = $level
+  reset
+  print tone_dbm tone_mv
+  tran 1p 1150n 90n 2p
+  set file = twotone_{$level}.dat
+  wrdata $file v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
+  destroy all
+end
 .endc
 .end

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again later by reading the plan against the
-specification. Each row below is a case that breaks the plan, worked through by hand, with the fix
-that the design carries and the test or run that covers it. Where the covering part is not built
+The architecture was reviewed before any design work, and again later by reading it against the
+specification. Each row below is a case that breaks the architecture, worked through by hand, with
+the fix that the design carries and the test or run that covers it. Where the covering part is not built
 yet, the case stands on the pending list (``signoff/pending``) until it is.
 
 First review
@@ -25,8 +25,7 @@ First review
      - serious
      - The macromodel gets differential and common-mode input capacitance, a second pole and
        the RZ zero, fitted per corner from the OTA's AC runs.
-     - Rows model_gain_error_db and model_if_droop_db at every corner (model not built yet,
-       pending).
+     - Rows model_gain_error_db and model_if_droop_db at every corner.
    * - 2
      - The common-mode loop through RF and the input pair (outputs rise, inputs follow, the tail
        loses headroom, the second stage weakens) was in no bench. The course design oscillated
@@ -62,13 +61,13 @@ First review
      - serious
      - Switch current G(Vg - Va) - G(Vg - Vb) with G the integral of the fitted conductance,
        checked once against a transistor two-tone run at ss_cold.
-     - Row iip3_dbm at every corner (model not built yet, pending).
+     - Row iip3_dbm at every corner.
    * - 7
      - The gain window is used up at the crossings of passives against transistors (5.55 and
        9.54 dB by the DC formula before the 20 MHz term).
      - moderate
      - Fast drivers cut Rin at the slow end, and RF is centred between the crossings.
-     - The crossing runs before the corners close (not run yet, pending).
+     - The crossing rows of signoff/crossings.toml.
    * - 8
      - The loop bench's case with I+ closed reaches one input through CC alone, so it nearly
        repeats the open case, and a differential injection on a one-sided load also drives the
@@ -91,7 +90,7 @@ First review
      - A signed IF droop is negative at ff_cold and passes a lone maximum by its sign.
      - moderate
      - Printed as an absolute value.
-     - Row model_if_droop_db (model not built yet, pending).
+     - Row model_if_droop_db.
    * - 12
      - With en low the ibias pin had no path, so the bench source lifted it to tens of volts
        and the sinks would start with tens of times their current.
@@ -146,8 +145,9 @@ Third review
 ------------
 
 The third review worked the landed first cut's hand runs (two tones, IF droop and the crossings)
-against the plan's section on the switches' overdrive. Option a (DC sinks at the TIA inputs) was
-built, so findings 19 to 24, which belong to option b, have no covering part. The figures in the
+against the architecture's section on the switches' overdrive. The input sinks (DC sinks at the
+TIA inputs) were built and AC-coupled gates were not, so the six findings on AC-coupled gates
+have no covering part and no row here, which is why the numbers 19 to 24 are not used. The figures in the
 last column are from the runs named in the README, with the core extracted.
 
 .. list-table::
@@ -166,7 +166,7 @@ last column are from the runs named in the README, with the core extracted.
      - DC sinks of 0.23 mA at the TIA inputs lower the switches' sources to about 0.2 V. The
        transistor target is +6 dBm at every corner.
      - ``make twotone`` at the four corners: +15.9, +8.4, +7.4 and +15.0 dBm (tt, ss_hot,
-       ss_cold, ff_cold). Row iip3_dbm on the model (not built yet, pending).
+       ss_cold, ff_cold). Row iip3_dbm on the model.
    * - 14
      - The gain at the crossings spans 6.12 to 10.14 dB, wider than the 6 to 10 dB window.
      - serious
@@ -177,8 +177,7 @@ last column are from the runs named in the README, with the core extracted.
      - The gain at 20 MHz is 0.92 dB below the gain at 1 MHz at ss_hot.
      - moderate
      - Transistor target 0.7 dB at every corner.
-     - ``make droop`` at the four corners (see the README). Row model_if_droop_db on the model
-       (not built yet, pending).
+     - ``make droop`` at the four corners (see the README). Row model_if_droop_db on the model.
    * - 16
      - The NF estimate at the slow crossing and the loop and CMFB margins at the crossings sit
        near their limits.
@@ -211,7 +210,7 @@ last column are from the runs named in the README, with the core extracted.
      - serious
      - The model carries the sinks as DC currents and fits the switch conductance with the
        source at the corner's input level.
-     - Rows model_gain_error_db and iip3_dbm (model not built yet, pending).
+     - Rows model_gain_error_db and iip3_dbm.
    * - 27
      - The sinks' noise current is of the order of RF's whatever their sizing, which puts the
        slow crossing's NF near its limit.

@@ -31,8 +31,11 @@ def true_point(knee_dbm):
     return knee_dbm + 10 * math.log10(10 ** 0.1 - 1)
 
 
-def write_level(folder, level, knee_i, knee_q, source_db=0.0, decay=None):
-    time = np.arange(40e-9, 105e-9 + STEP / 2, STEP)
+def write_level(folder, level, knee_i, knee_q, source_db=0.0, decay=None, stop=None):
+    begin = compression.SETTLE - compression.SHIFT - 5e-9
+    if stop is None:
+        stop = compression.SETTLE + compression.PERIOD_IF
+    time = np.arange(begin, stop + STEP / 2, STEP)
     source = amplitude(level + source_db)
     angle = 2 * math.pi * 20e6 * time
     gain_i = 10 ** ((SMALL_GAIN_DB - drop_db(level, knee_i)) / 20)
@@ -42,7 +45,7 @@ def write_level(folder, level, knee_i, knee_q, source_db=0.0, decay=None):
     # a large-signal output also carries harmonics of the IF, which the DFT must ignore
     differential_i += 0.05 * source * np.cos(3 * angle)
     if decay is not None:
-        differential_i += 0.2 * source * np.exp(-(time - 40e-9) / decay) * np.sin(2 * math.pi * 17e6 * time)
+        differential_i += 0.2 * source * np.exp(-(time - begin) / decay) * np.sin(2 * math.pi * 17e6 * time)
     columns = [source * np.sin(2 * math.pi * compression.RF * time),
                0.3 + differential_i / 2, 0.3 - differential_i / 2,
                0.3 + differential_q / 2, 0.3 - differential_q / 2]
@@ -123,6 +126,13 @@ def test_unsettled_level_past_the_point_draws_only(tmp_path, capsys):
     write_level(tmp_path, -6, KNEE_DBM, KNEE_DBM, decay=40e-9)
     compression.main(str(tmp_path))
     assert figures(capsys.readouterr().out)["p1db_dbm"] == pytest.approx(true_point(KNEE_DBM), abs=0.15)
+
+
+def test_record_of_the_old_length_fails(tmp_path):
+    write_run(tmp_path)
+    write_level(tmp_path, -20, KNEE_DBM, KNEE_DBM, stop=105e-9)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        compression.main(str(tmp_path))
 
 
 def test_missing_level_record_fails(tmp_path):

@@ -99,6 +99,27 @@ def test_phase_error_sign_either_way(tmp_path, capsys, corner):
     assert figures(capsys.readouterr().out)["phase_error_deg"][0] == pytest.approx(3.0, abs=0.02)
 
 
+@pytest.mark.parametrize("q_lead_deg, gain_i, gain_q, phase, gain", [
+    (93.0, 8.0, 7.5, 3.0, -0.5),
+    (87.5, 7.5, 8.0, -2.5, 0.5),
+])
+def test_signed_errors_either_way(tmp_path, capsys, corner, q_lead_deg, gain_i, gain_q, phase, gain):
+    write_run(tmp_path, gain_i=gain_i, gain_q=gain_q, q_lead_deg=q_lead_deg)
+    mixer.main(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["phase_error_signed_deg"][0] == pytest.approx(phase, abs=0.02)
+    assert result["gain_error_signed_db"][0] == pytest.approx(gain, abs=0.01)
+    assert result["phase_error_deg"][0] == pytest.approx(abs(phase), abs=0.02)
+    assert result["gain_error_db"][0] == pytest.approx(abs(gain), abs=0.01)
+
+
+def test_signed_phase_wraps():
+    assert mixer.signed_phase_error_deg(1.0, complex(math.cos(math.radians(-268.0)), math.sin(math.radians(-268.0)))) \
+        == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        mixer.signed_phase_error_deg(0.0, 1j)
+
+
 def test_unsettled_record_fails(tmp_path, corner):
     write_run(tmp_path, decay=40e-9)
     with pytest.raises(measure.MeasureError, match="not settled"):

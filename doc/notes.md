@@ -44,7 +44,7 @@ With a `.save` line in the deck, ngspice kept no noise data. The save now sits i
 
 ## Gain at the crossings of passives against transistors
 
-The mixer bench was run once by hand at the two gain crossings, with RF at 470 ohm and no mismatch. Transistors at ss_hot with bcs passives read 6.12 dB, and transistors at ff_cold with wcs passives read 10.14 dB. The passive corner alone moves the gain by 0.9 to 1.1 dB, less than the 1.7 dB that the change in RF would give on its own. We have not yet separated how much of the difference comes from the capacitors and how much from the loop. The spread of 4.02 dB is wider than the 4 dB window, so no single RF fits both crossings. A static RF trim looked needed. The input sinks of option a then narrowed the spread, and with RF at 426 ohm a local `signoff run signoff/crossings.toml` (five samples, extracted core) reads 6.29 to 9.73 dB over the three gain crossings, so the trim is not built.
+The mixer bench was run once by hand at the two gain crossings, with RF at 470 ohm and no mismatch. Transistors at ss_hot with bcs passives read 6.12 dB, and transistors at ff_cold with wcs passives read 10.14 dB. The passive corner alone moves the gain by 0.9 to 1.1 dB, less than the 1.7 dB that the change in RF would give on its own. We have not yet separated how much of the difference comes from the capacitors and how much from the loop. The spread of 4.02 dB is wider than the 4 dB window, so no single RF fits both crossings. A static RF trim looked needed. The input sinks then narrowed the spread, and with RF at 426 ohm a local `signoff run signoff/crossings.toml` (five samples, extracted core) reads 6.29 to 9.73 dB over the three gain crossings, so the trim is not built.
 
 ## Phase drivers: ss_cold has the narrowest window
 
@@ -66,7 +66,7 @@ The first merged extraction set pre_layout = 0 on every transistor. The mixer at
 
 With the input sinks in and nothing else changed, the two-tone run read +2.4 dBm at ss_hot and +6.2 dBm at tt (schematic, nominal). m6 (84/0.5 um) carried 0.71 mA at a saturation voltage of 0.21 V at ss_hot, so each trough of the output swing took it about 40 to 60 mV into triode. Its short channel against the 2 um loads also gave it 1.55 times the current at 85 C that it had at -40 C. The loop gain was not the cause: it was only 1.5 to 2 dB lower at ss_hot than at ss_cold, and the tiatone bench with m6 alone set to -40 C cut the products from 146/267 uV to 9/12 uV. The loads are now 580/2 um, which puts d1 near 0.35 V, and m6 is 170/0.75 um, so its share stays within 0.38 to 0.67 mA over the corners and its saturation voltage near 0.18 V at ss_hot. A wider m6 alone does not work, because at ss_cold a low-current m6 makes expansive products instead. The larger m6 loads d1, so the tail current rose by about 15 %, Cm fell to 8.5 pF and RZ rose to 1.26 kohm. The worst loop margin at the four corners is then 57.2 deg at ff_cold (66.4 deg in the first cut, whose averaged source was 19 ohm against 15 ohm now), and `make twotone` with the extracted core reads +15.9, +8.4, +7.4 and +15.0 dBm at tt, ss_hot, ss_cold and ff_cold.
 
-## Option a: pull-downs and RF after the sinks
+## Pull-downs and RF after the input sinks
 
 The sinks draw 0.23 mA from each output through RF, so with the first cut's ratios the output common mode sat 5.3 mV low at tt. m6's share is now cut so that m8 still carries 0.07 to 0.33 mA over the corners and the CMFB balances near vcm. RF is 426 ohm (470 ohm before) to centre the gain crossings, and the loop bench's averaged source now takes ff_cold's Rin of 15 ohm.
 
