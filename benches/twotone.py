@@ -24,11 +24,12 @@ CHANNELS = {"i": ("v(if_i_p)", "v(if_i_n)"), "q": ("v(if_q_p)", "v(if_q_n)")}
 # A third-order product grows 3 dB for each dB of input; outside these slopes the figure is a bound.
 SLOPE_RANGE = (2.5, 3.5)
 
-# The floor is read at the even-order bins beside each product. With tones at 3 and 5 MHz an
-# even bin holds only even-order products, which cancel in a balanced differential output, so
-# what is left there is the record's own error.
-FLOOR_BINS = {PRODUCT_LOW: (2e6, 4e6), PRODUCT_HIGH: (6e6, 8e6)}
-FLOOR_MARGIN_DB = 10.0
+# A settled record repeats every microsecond, so each product is the same in the window and in the
+# window 50 ns earlier. Their difference at 1 and 7 MHz holds no product, only what the record
+# itself gets wrong there (residual settling, step and interpolation error), and that is the floor.
+# The even bins are no floor: the extracted core's asymmetry puts second- and fourth-order products
+# there.
+FLOOR_MARGIN_DB = 20.0
 
 
 def record_name(level):
@@ -69,10 +70,11 @@ def intercepts(time, value, start, stop, input_dbm):
     return tones, products, [measure.intercept_dbm(input_dbm, fundamental, product) for product in products]
 
 
-def floors(time, value, start, stop):
-    """The larger DFT level of the even bins beside each product."""
-    return [max(abs(measure.tone(time, value, frequency, start, stop)) for frequency in FLOOR_BINS[product])
-            for product in (PRODUCT_LOW, PRODUCT_HIGH)]
+def floors(time, value, start, stop, shift=SHIFT):
+    """The change of each product's bin between the window and one shift earlier."""
+    return [abs(measure.tone(time, value, frequency, start, stop)
+                - measure.tone(time, value, frequency, start - shift, stop - shift))
+            for frequency in (PRODUCT_LOW, PRODUCT_HIGH)]
 
 
 def slope(low_product, high_product, low_dbm, high_dbm):

@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import sys
@@ -182,31 +183,60 @@ def test_slope_of_known_growth():
 
 # the record's floor
 
-def test_floor_read_beside_each_product(tmp_path, capsys):
-    extra = [(2, 0.8), (4, 1.5), (6, 2.0), (8, 0.5)]
-    signals = {}
-    for level in LEVELS:
-        growth = 10 ** (3 * (level - LEVELS[0]) / 20)
-        tone = 100.0 * 10 ** ((level - LEVELS[0]) / 20)
-        signals[level] = (products(tone, 50.0 * growth, 60.0 * growth, extra=extra),
-                          products(tone, 50.0 * growth, 60.0 * growth, 90.0, extra=extra))
-    write_run(tmp_path, signals)
+def decaying_bin(amplitude, tau, frequency, start, stop, begin=90e-9):
+    """Complex DFT bin of amplitude exp(-(t - begin) / tau) over start to stop, worked out by hand."""
+    alpha = 1 / tau + 2j * math.pi * frequency
+    def primitive(time):
+        return -cmath.exp(begin / tau - alpha * time) / alpha
+    return 2 * amplitude * (primitive(stop) - primitive(start)) / (stop - start)
+
+
+def test_floor_is_what_moves_between_windows(tmp_path, capsys):
+    amplitude, tau = 20e-6, 300e-9
+
+    def with_tail(level, lead):
+        clean = scaled(level, 100.0, 100.0, 120.0, 3.0, lead)
+        return lambda time: clean(time) + amplitude * np.exp(-(time - 90e-9) / tau)
+    write_run(tmp_path, both_levels(with_tail))
     twotone.main(str(tmp_path))
     result = values(capsys.readouterr().out)
-    assert result["i_floor_1mhz_uv"] == pytest.approx([1.5, 1.5], abs=0.01)
-    assert result["q_floor_7mhz_uv"] == pytest.approx([2.0, 2.0], abs=0.01)
-    # the products themselves are not taken for the floor
-    assert result["i_im3_1mhz_uv"][0] == pytest.approx(50.0, abs=0.01)
+    start, stop, shift = twotone.SETTLE, twotone.SETTLE + twotone.WINDOW, twotone.SHIFT
+    for frequency, name in ((1e6, "floor_1mhz_uv"), (7e6, "floor_7mhz_uv")):
+        expected = 1e6 * abs(decaying_bin(amplitude, tau, frequency, start, stop)
+                             - decaying_bin(amplitude, tau, frequency, start - shift, stop - shift))
+        assert expected > 0.2
+        assert result[f"i_{name}"] == pytest.approx([expected, expected], rel=0.02)
+        assert result[f"q_{name}"] == pytest.approx([expected, expected], rel=0.02)
 
 
-def test_product_near_the_floor_fails(tmp_path):
-    signals = {level: (scaled(level, 100.0, 5.0, 50.0), scaled(level, 100.0, 5.0, 50.0, lead_deg=90.0))
-               for level in LEVELS}
-    signals[LEVELS[0]] = (products(100.0, 5.0, 50.0, extra=[(2, 2.0)]),
-                          products(100.0, 5.0, 50.0, 90.0))
-    write_run(tmp_path, signals)
-    with pytest.raises(measure.MeasureError, match="floor"):
+def test_periodic_record_has_no_floor(tmp_path, capsys):
+    write_run(tmp_path, both_levels(lambda level, lead: scaled(level, 100.0, 50.0, 60.0, 3.0, lead)))
+    twotone.main(str(tmp_path))
+    result = values(capsys.readouterr().out)
+    assert max(result["i_floor_1mhz_uv"] + result["q_floor_7mhz_uv"]) < 0.01
+
+
+# A product this close to the floor moves between the windows, so the settling check stops it first.
+@pytest.mark.parametrize("low_uv, high_uv", [(4.0, 200.0), (200.0, 4.0)])
+def test_product_near_the_floor_fails(tmp_path, low_uv, high_uv):
+    amplitude, tau = 6e-6, 300e-9
+
+    def with_tail(level, lead):
+        clean = scaled(level, 100.0, low_uv, high_uv, 3.0, lead)
+        return lambda time: clean(time) + amplitude * np.exp(-(time - 90e-9) / tau)
+    write_run(tmp_path, both_levels(with_tail))
+    with pytest.raises(measure.MeasureError, match="not settled"):
         twotone.main(str(tmp_path))
+
+
+def test_floor_check_either_product():
+    quiet = ([0.1, 0.1], [50e-6, 50e-6], [0.1e-6, 0.1e-6], [10.0, 10.0])
+    twotone.check_floor(-25.0, {"i": quiet})
+    for index in range(2):
+        products = [50e-6, 50e-6]
+        products[index] = 0.5e-6
+        with pytest.raises(measure.MeasureError, match="floor"):
+            twotone.check_floor(-25.0, {"i": quiet, "q": ([0.1, 0.1], products, [0.1e-6, 0.1e-6], [10.0, 10.0])})
 
 
 # worst of the two products, and of I and Q
