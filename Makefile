@@ -119,8 +119,8 @@ droop: $(EXTRACTED)
 	for pid in $$pids; do wait $$pid; done; \
 	$(PYTHON) benches/corners.py droop build $$corners
 
-# one tone at LO + 20 MHz stepped from -40 to -3 dBm, input P1dB (about 15 CPU minutes);
-# make compression CORNER=ss_hot for another corner
+# one tone at LO + 20 MHz stepped from -40 to -3 dBm, 105 ns settling a level, input P1dB
+# (16 to 19 minutes on one core); make compression CORNER=ss_hot for another corner
 compression: $(EXTRACTED)
 	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 -j 1 --out build/compression_$(CORNER)
 
