@@ -27,18 +27,18 @@ xsw_qn rf g_qn x_qn vss sg13_lv_nmos w=64u l=0.13u ng=8
 * NAND2, input top starts the pulse and input bottom ends it
 * The nMOS are strong against xpb on purpose. The output falls faster than it
 * rises, which widens the pulse, and the skew grows at ss_hot, where it makes up
-* for the switch's late turn-on (window 25.8 % at ss_hot, 26.8 % at tt).
+* for the switch's late turn-on (gate windows of 25.4 to 25.6 % at ss_hot and
+* 26.8 to 27.0 % at tt, mixer bench, extracted core).
 .subckt nand2 out top bottom vdd vss
 * drives no edge, only holds the output high while top is low
 xpt out top vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* ends the pulse, so it sets the switch-gate fall
 xpb out bottom vdd vdd sg13_lv_pmos w=22u l=0.13u ng=6
 xnt out top mid vss sg13_lv_nmos w=14u l=0.13u ng=4
 * wider than xnt, since its drain stays off the output
 xnb mid bottom vss vss sg13_lv_nmos w=28u l=0.13u ng=8
 .ends nand2
 
-* switch gate driver, 42 ps edges at ss_hot into a switch and its wiring
+* switch gate driver, 46 ps edges at ss_hot into a switch and its wiring (mixer bench, extracted core)
 .subckt inv_driver out in vdd vss
 xp out in vdd vdd sg13_lv_pmos w=36u l=0.13u ng=8
 xn out in vss vss sg13_lv_nmos w=14u l=0.13u ng=4
