@@ -94,7 +94,7 @@ layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py --width 640 build/gds/switch_core.gds doc/switch_core_layout.png
 
 # two tones at LO + 3 and LO + 5 MHz at -25 and -19 dBm each, the four corners side by side on one
-# core each; logs in build/twotone_CORNER.log. The record model/twotone_iip3.txt is written only
+# core each (27 to 38 minutes at tt); logs in build/twotone_CORNER.log. The record model/twotone_iip3.txt is written only
 # when every corner gave its figures.
 twotone: $(EXTRACTED)
 	@mkdir -p build; corners="tt ss_hot ss_cold ff_cold"; pids=""; \
