@@ -41,6 +41,8 @@ def droop(gain_low, gain_high):
 LEVEL_FIGURES = ["tone_dbm", "i_3mhz_mv", "i_5mhz_mv", "i_im3_1mhz_uv", "i_im3_7mhz_uv", "i_floor_1mhz_uv",
                  "i_floor_7mhz_uv", "q_3mhz_mv", "q_5mhz_mv", "q_im3_1mhz_uv", "q_im3_7mhz_uv", "q_floor_1mhz_uv",
                  "q_floor_7mhz_uv", "iip3_level_dbm"]
+# the model computes its IIP3 at this level, so the record holds the transistors' figure there too
+SPECIFIED_LEVEL = -25.0
 SLOPES = ["slope_i_1mhz", "slope_i_7mhz", "slope_q_1mhz", "slope_q_7mhz"]
 
 
@@ -88,8 +90,11 @@ def twotone_record(build, corners, path, root=ROOT):
     """Write the record from every corner's run; nothing is written unless every corner has its figures."""
     rows = {}
     for corner in corners:
-        _, summary = twotone_figures(build, corner)
-        rows[corner] = (summary["iip3_dbm"], twotone_kind(summary))
+        levels, summary = twotone_figures(build, corner)
+        if SPECIFIED_LEVEL not in levels["tone_dbm"]:
+            raise measure.MeasureError(f"{corner}: no run at {SPECIFIED_LEVEL:g} dBm a tone")
+        specified = levels["iip3_level_dbm"][levels["tone_dbm"].index(SPECIFIED_LEVEL)]
+        rows[corner] = (specified, twotone_kind(summary), summary["iip3_dbm"])
     record.write(path, rows, GENERATOR, root=root)
 
 

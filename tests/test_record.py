@@ -18,7 +18,7 @@ def tree(root, ota="xm1 d1 in_p tail tail sg13_lv_pmos w=4800u l=1u ng=120\n"):
 def test_round_trip(tmp_path):
     tree(tmp_path)
     path = os.path.join(tmp_path, "record.txt")
-    record.write(path, {"tt": (15.94, "bound"), "ss_hot": (8.43, "figure")}, "make twotone", root=tmp_path)
+    record.write(path, {"tt": (15.94, "bound", 4.33), "ss_hot": (8.43, "figure", 8.2)}, "make twotone", root=tmp_path)
     assert record.current_iip3("ss_hot", path, root=tmp_path) == (8.43, "figure")
     assert record.current_iip3("tt", path, root=tmp_path) == (15.94, "bound")
     with pytest.raises(record.RecordError):
@@ -28,7 +28,7 @@ def test_round_trip(tmp_path):
 def test_moved_design_refused(tmp_path):
     tree(tmp_path)
     path = os.path.join(tmp_path, "record.txt")
-    record.write(path, {"tt": (15.94, "figure")}, "make twotone", root=tmp_path)
+    record.write(path, {"tt": (15.94, "figure", 15.1)}, "make twotone", root=tmp_path)
     tree(tmp_path, ota="xm1 d1 in_p tail tail sg13_lv_pmos w=4700u l=1u ng=120\n")
     with pytest.raises(record.RecordError, match="moved"):
         record.current_iip3("tt", path, root=tmp_path)
@@ -47,8 +47,10 @@ def test_new_file_moves_digest(tmp_path):
     "tt +15.9 figure\n",
     "digest 1234\ntt +15.9 figure\n",
     "digest " + "a" * 64 + "\ntt +15.9\n",
-    "digest " + "a" * 64 + "\ntt fifteen figure\n",
-    "digest " + "a" * 64 + "\ntt +15.9 figure\ntt +15.0 figure\n",
+    "digest " + "a" * 64 + "\ntt +15.9 figure\n",
+    "digest " + "a" * 64 + "\ntt +15.9 bound low\n",
+    "digest " + "a" * 64 + "\ntt fifteen figure +15.0\n",
+    "digest " + "a" * 64 + "\ntt +15.9 figure +15.9\ntt +15.0 figure +15.0\n",
     "digest " + "a" * 64 + "\n",
 ])
 def test_garbled_record_fails(tmp_path, text):

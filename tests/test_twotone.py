@@ -386,10 +386,17 @@ def test_record_written_with_each_kind(tmp_path):
     path = str(tmp_path / "record.txt")
     assert corners.main(["twotone", str(tmp_path), "tt", "ss_hot", "--record", path]) == 0
     digest, rows = record.read(path)
-    assert rows == {"tt": (12.1, "bound"), "ss_hot": (8.43, "figure")}
+    assert rows == {"tt": (15.94, "bound", 12.1), "ss_hot": (15.94, "figure", 8.43)}
     assert digest == record.digest()
     with open(path) as handle:
         assert "make twotone (benches/corners.py)" in handle.readline()
+
+
+def test_record_needs_the_specified_level(tmp_path):
+    write_post(str(tmp_path), "tt", post_text().replace("tone_dbm = -25", "tone_dbm = -28"))
+    path = tmp_path / "record.txt"
+    assert corners.main(["twotone", str(tmp_path), "tt", "--record", str(path)]) == 1
+    assert not path.exists()
 
 
 @pytest.mark.parametrize("failed", ["tt", "ss_hot"])
