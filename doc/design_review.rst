@@ -232,3 +232,137 @@ last column are from the runs named in the README, with the core extracted.
        wider m6 keep it saturated (Design notes, "OTA: m6 in triode at 85 C").
      - ``make twotone`` at ss_hot (+8.4 dBm); the tiatone bench, which reads the OTA's products
        and m6's saturation margin in seconds.
+
+Fourth review
+-------------
+
+The fourth review was held on the signed-off design with its core drawn. Findings 30 to 36 come
+from reading its netlists, benches, model and records, from an independent fit of its two-tone
+records, from runs of the TIA alone with single devices linearised, and from the loop and cmfb
+benches rerun with the input sinks in place, all on scratch copies. Findings 37 to 45 come from
+one fresh reviewer who read only the specification and the changed architecture (the model's
+third-order terms, the drawn OTA and the LO divider). Findings 39 to 41 and 44 belong to the LO
+divider, which is not built yet, so they stand on ``signoff/pending`` under the divider's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The model's IIP3 read 3.0 dB under the transistors' at tt and 7.5 dB over at ff_cold. Its
+       only nonlinearity was a limit of fitted sharpness after the poles, which has no cubic
+       term, and its differential output could not depend on its common mode, so the CMFB's
+       ripple on the pull-down gates could not mix back through m8.
+     - serious
+     - model/ota.va is two half circuits: a first stage with its pole, an output current that is
+       a polynomial in the first-stage, pull and output swings (m6's square and cubic, m8's
+       cross term), plain tanh limits, and the CMFB with its own pull node.
+     - ``make model-tiatone`` (the model OTA against the transistor OTA in the TIA alone at
+       0.3 / 0.5 and 3 / 5 MHz); row model_iip3_agreement_db.
+   * - 31
+     - At tt the OTA's products and a term flat with frequency nearly cancel, so the two-tone
+       figure at one level rests on a cancellation.
+     - serious
+     - The two-tone bench reads -25 and -19 dBm a tone, prints the slope and the floor, and
+       gives the lower figure as a bound where the slope is not near 3.
+     - ``make twotone`` at the four corners (README, Linearity).
+   * - 32
+     - The model's IIP3 agreement was printed and gated nothing, so the release read PASS while
+       it missed at three corners.
+     - serious
+     - Own row model_iip3_agreement_db (1.5 dB at every corner), pending under its own key while
+       it misses.
+     - Row model_iip3_agreement_db in signoff/gurquad.toml.
+   * - 33
+     - The model's fits printed residuals that nothing bounded. The OTA's open-loop fit missed by
+       about 20 % with two poles collapsed onto each other, and the code behind the gain error
+       and droop rows had no tests.
+     - serious
+     - model/fit.py raises past each bound (open loop 5 % and 3 deg up to twice the loop
+       crossover, switch conductance 3 %, CMFB 5 %, poles apart, every parameter identified),
+       and the model bench stops.
+     - The model bench at every corner; tests/test_model.py (fits, gate period, channel gains,
+       worst of I and Q in both orders, garbled block runs).
+   * - 34
+     - The loop and cmfb benches opened a TIA without the input sinks, so m8 carried 0.43 mA
+       instead of 0.20 mA at tt and both margins read high.
+     - serious
+     - The opened TIA holds ota_sinks and the wire loads of the level above (ota_wires).
+     - Rows loop_pm_deg, cmfb_pm_deg, crossing_loop_pm_deg and crossing_cmfb_pm_deg (new, at
+       the four crossings).
+   * - 35
+     - Under mismatch the I/Q phase at ss_hot had a sigma of 0.50 deg over 20 samples, so its
+       three-sigma tail sat near 1.9 deg, and five samples hide the gain error's spread.
+     - moderate
+     - A 30-sample Monte Carlo target at tt and ss_hot, with mean, sigma and worst in the
+       datasheet.
+     - ``make montecarlo``.
+   * - 36
+     - A fault's comment claimed a larger gain rise than its run showed, the review marked built
+       rows as not built, the kit's path was written into three files, and power at tt had a
+       0.7 % margin.
+     - moderate
+     - Comments made true, the kit's path from PDK_ROOT alone with a clear stop when unset.
+       The power target of 14.5 mW was not reached (Design notes, "OTA layout: loop margin lost
+       to the fingers' own wiring").
+     - Row power_mw; the Makefile and .ci/run stop without PDK_ROOT.
+   * - 37
+     - A DC run with the outputs held at vcm cannot identify the cross term or m6's triode edge,
+       which multiply the output voltage.
+     - serious
+     - The open-loop block run sweeps the differential input, pull and the output voltages
+       (0.15 to 0.45 V), and the fit fails on a parameter it cannot identify.
+     - The model bench's output-stage fit.
+   * - 38
+     - The transistor record behind the agreement row cannot be rerun in CI and goes stale when
+       the OTA is redrawn.
+     - serious
+     - ``make twotone`` writes model/twotone_iip3.txt with a digest of the circuit and layout
+       files, and the model bench prints no agreement figure when they have moved.
+     - tests/test_record.py; row model_iip3_agreement_db.
+   * - 39
+     - The divider cannot hold 2.0 mW, and the mixer with its divider has no row on its total.
+     - serious
+     - Divider 3.5 mW at tt and a row on gurquad_lo's total (18.0 mW at tt).
+     - Not built yet (the LO divider).
+   * - 40
+     - lo_en from the 32 MHz logic releases the divider into a runt pulse about half of the time.
+     - moderate
+     - The divider retimes lo_en to its own clock; a restart bench sweeps its arrival.
+     - Not built yet (the LO divider).
+   * - 41
+     - The I/Q budget carried 0.34 deg of sigma where the landed figures put it near 0.7 deg.
+     - moderate
+     - Budget in the landed figures, and the input's duty error bounded and driven in a case.
+     - Not built yet (the LO divider); ``make montecarlo`` gives the landed spread.
+   * - 42
+     - The planted ota_no_rz fault patched lines that left with the OTA's split, and would move
+       nothing once the extracted amplifier is simulated.
+     - moderate
+     - The patch changes circuits/ota_amplifier.spice and layout/ota.tcl together and is rebuilt
+       by ``make layout``.
+     - The ota_no_rz fault (5.2 deg at tt on a patched copy).
+   * - 43
+     - A slope test near 3 gives no figure at tt, where the products do not grow as the cube.
+     - moderate
+     - The lower of the two levels' figures, stated as a bound.
+     - ``make twotone``.
+   * - 44
+     - CI grows with the divider and the OTA's block configurations past 30 minutes at 4.4 busy
+       cores.
+     - moderate
+     - The configurations run side by side.
+     - The CI run time in the README.
+   * - 45
+     - The drawn OTA's wiring costs about 2 deg of loop margin, and a lower crossover to win it
+       back costs droop.
+     - moderate
+     - Contacts on the middle half of each finger, then Cm 10 % up and RZ 5 % down on the drawn
+       cell, stopping at 56.5 deg because each further degree costs about 0.1 dB of the 20 MHz
+       gain at ss_hot.
+     - Rows loop_pm_deg and crossing_loop_pm_deg; ``make droop``.
