@@ -20,9 +20,10 @@ an OTA of about 1 mA a side.
  ibias, en --> bias --> ib_i, ib_q (one 50 uA sink per OTA)     vcm --> both CMFBs
 ```
 
-Every block is transistors, the switch core is drawn and the benches simulate its extraction,
-while the TIAs, CC and the bias stay schematics. The whole mixer meets its transistor rows at
-all four corners and five mismatch samples with the core extracted. A Verilog-A model, fitted at
+Every block is transistors. The switch core and the OTA's three cells (ota_amplifier, ota_cmfb
+and ota_sinks) are drawn and the benches simulate their extractions, while RF, CF, Cin, CC, the
+bias and the routes between the OTA's cells stay schematic. The whole mixer meets its transistor
+rows at all four corners and five mismatch samples with the core and the OTA extracted. A Verilog-A model, fitted at
 each corner from block runs, gives the IIP3 and checks the gain and its IF droop. The control
 logic, gurquad_ctrl, drives en and the LO enable.
 
@@ -153,7 +154,7 @@ its row at one corner at least.
 | Fault | Patch | Caught by |
 |---|---|---|
 | The switch core's NAND inputs swapped in the layout | tests/faults/swapped_nand_inputs.patch | LVS (switch_core.toml) |
-| RZ left out of the OTA's Miller branches | tests/faults/ota_no_rz.patch | loop_pm_deg, about 6 deg at every corner |
+| RZ left out of the OTA's Miller branches, in the schematic and the drawn amplifier | tests/faults/ota_no_rz.patch | loop_pm_deg (5.2 deg at tt on a patched copy) |
 | RF drawn twice as long (rppd 4/12.6 um) | tests/faults/rf_doubled.patch | iip3_dbm on the model (-6.2 dBm at ss_hot) |
 | ready raised after 32 cycles instead of 64 | tests/faults/short_settle_count.patch | logic_bench |
 
@@ -298,11 +299,11 @@ signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file: switch_core, ota, bias (leaf cells), tia and gurquad (levels above) |
+| circuits/ | one block a file: switch_core, ota_amplifier, ota_cmfb, ota_sinks, bias (leaf cells), ota, tia and gurquad (levels above) |
 | benches/ | ngspice decks and their post-scripts, with shared measurement code in measure.py |
-| layout/ | the switch core's Magic script and the finger merge of its extraction |
-| model/ | the Verilog-A switch and OTA, the model's netlist around them, and the recorded transistor IIP3 |
-| signoff/ | the configurations (gurquad, crossings, switch_core), the locked copies of the limits, and the pending list |
+| layout/ | the Magic scripts of the switch core and the OTA's cells, the finger merge of their extractions and the EXTBlock step for the OTA's resistors |
+| model/ | the Verilog-A switch and OTA, their fits (fit.py), the model's netlist around them, and the transistor two-tone record with its reader (record.py) |
+| signoff/ | the configurations (gurquad, crossings, switch_core, ota_amplifier, ota_cmfb, ota_sinks), the locked copies of the limits, and the pending list |
 | rtl/, tb/ | gurquad_ctrl, its testbench with the mixer's enable model, the reset test and tb/run |
 | flow/ | the ORFS configuration, constraints and flow/run |
 | tests/ | tests of the measurement and extraction code, and the planted layout, OTA and logic faults (tests/faults/) |

@@ -108,7 +108,45 @@ At ff_cold the model's 1 MHz run stopped near 954 ns with "timestep too small" a
 
 ## Model IIP3 against the transistor two-tone runs
 
-The model's IIP3 reads -2.9 dB (tt), -1.9 dB (ss_hot), +0.4 dB (ss_cold) and +7.5 dB (ff_cold) from the recorded transistor runs, where 1.5 dB is allowed. We made three attempts at the OTA's limit. A plain tanh fitted over the DC transfer put tt at +4 to +7 dBm. A tanh of fitted sharpness gives the figures above. With the limit taken out (the OTA linear, which is what a fit over the central range gives, since the open-loop DC transfer does not compress out to 0.3 V differential and its cubic term there is slightly expansive), tt reads +18.1, ss_hot +9.5 and ff_cold +23.9 dBm. No static limit at the OTA's output can bring tt and ff_cold inside 1.5 dB together, and at ff_cold the model is too linear even without it, so the transistors' products there come from a mechanism that the model does not hold. The products on transistors differ by 4 to 5 times between 1 and 7 MHz at tt, which suggests a frequency-dependent source such as the switches' junction capacitance or the input pair under the LO ripple. The model's rows hold at every corner, and the difference is listed as open.
+The first model held the OTA as a differential gain with a limit of fitted sharpness after its
+poles. Its IIP3 read -2.9 dB (tt), -1.9 dB (ss_hot), +0.4 dB (ss_cold) and +7.5 dB (ff_cold) from
+the transistors', where 1.5 dB is allowed, and no static limit at the OTA's output could bring tt
+and ff_cold inside together: such a limit has no cubic term, and the OTA's differential output
+could not depend on its common mode, where the transistors' products at ff_cold come from (the
+CMFB's ripple mixed back through m8). The model OTA is now two half circuits with the output
+stage's polynomial in the first-stage, pull and output swings (see the README's Model section).
+
+## Model OTA: IIP3 from static fits
+
+The two-tone products come from a fraction of a microampere of the output stage's current, so a
+cubic fitted over the whole swing missed the TIA-alone products by up to 2.5 times. Quasi-static
+two-tone runs at 30 and 50 kHz missed the same way, so the cause is the static fit and not a
+missing pole. The output stage is now seventh order in the three swings, fitted over +-0.3 mA
+and +-0.12 V. Three attempts on this structure, against the landed transistor figures (extracted
+core, schematic OTA), gave IIP3 differences of -0.89 / +1.93 / +1.21 / -1.68 dB (cubic output
+stage), -0.68 / +1.20 / +1.55 / -1.22 dB (cubic plus the pair's curvature, two-tone reruns on
+the first attempt's fits) and -1.44 / +1.89 / +2.46 / -0.57 dB (seventh order with tanh limits,
+kept) at tt / ss_hot / ss_cold / ff_cold. The second set is closest, but its OTA was the less
+faithful one in the TIA-alone check, so the third was kept.
+
+## Model: what the whole mixer adds at ss_cold
+
+At ss_cold the whole transistor mixer makes 30.6 / 53.3 uV of products at 1 / 7 MHz, where the
+TIA alone makes 10.8 / 19.4 uV, about 35 %. The model front with transistor TIAs read +8.25 dBm
+and the transistor front with model TIAs +8.80 dBm, against +7.4 dBm on transistors, so both the
+model's front and its TIA in the mixer read about 1 dB too linear. Driving the replayed gates
+through 100 to 300 ohm moved ss_cold to +9.52 / +7.40 dBm, but the drivers' own output
+resistance is only 40 to 80 ohm and that case slowed the gate edges too, so it is not in the
+model.
+
+## Model: operating point and switch fit
+
+From a zero start the output polynomial is far outside its fit, and at ss_cold the model's
+operating point diverged with a singular matrix. The model decks now carry a .nodeset at the
+block runs' levels. The switch conductance fitted at one channel level with weights that
+favoured the threshold region missed by 4.1 to 5.2 % at ff_cold and ss_cold. It is now fitted
+against the gate and five channel levels (n near 1.13) with even weights and a series
+resistance (up to 1.5 ohm at ff_cold), and misses by 1.65 % at worst.
 
 ## Planted fault for the model: sinks off was not caught
 
