@@ -183,8 +183,9 @@ last column are from the runs named in the README, with the core extracted.
        near their limits.
      - moderate
      - Kept as crossing rows where within 1 dB or 5 deg of a limit.
-     - Rows crossing_nf_ssb_db (12.97 dB) and crossing_loop_pm_deg (56.7 deg at worst). The
-       CMFB margin at the crossings is 63.9 deg or more and has no row.
+     - Rows crossing_nf_ssb_db (12.97 dB) and crossing_loop_pm_deg (56.7 deg at worst), and
+       since the fourth review (finding 34) crossing_cmfb_pm_deg, which the input sinks brought
+       to 57.7 deg at ff, 85 C, 1.08 V with bcs passives.
    * - 17
      - The loop bench's averaged source used tt's Rin at every corner, though ff_cold's is
        lower and raises the loop gain.

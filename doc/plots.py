@@ -80,7 +80,7 @@ def loop_gain(folder, output, run):
 def twotone_spectrum(folder, output, run):
     """Amplitude at every 1 MHz bin of the bench's 1 us window, so tones and products fall on bins."""
     columns = [column for pair in twotone.CHANNELS.values() for column in pair]
-    record = measure.read_table(os.path.join(folder, "twotone.dat"), columns)
+    record = measure.read_table(os.path.join(folder, "twotone_-25.dat"), columns)
     time = record["scale"]
     start, stop = twotone.SETTLE, twotone.SETTLE + twotone.WINDOW
     bins = np.arange(1, 16) * 1e6

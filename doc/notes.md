@@ -171,3 +171,23 @@ The first drawn amplifier read 54.8 deg of loop margin at ff_cold and 54.6 deg a
 ## OTA layout: the kit's largest MIM
 
 The kit allows at most 5625 um2 in one MIM and its generator draws at most 30 um a side, so each Miller capacitor is eight plates. Cin and CC, still schematic, are two 81 x 81 um plates each (6561 um2), which will need splitting when they are drawn.
+
+## Loop and cmfb benches: the opened TIA had no input sinks
+
+The loop and cmfb benches opened a TIA without the input sinks, so its inputs sat at 0.30 V and m8 carried 0.42 mA instead of 0.18 mA at tt, and both margins read high (CMFB 71.3 deg against 64.8 deg with the sinks at tt). The opened TIA now holds ota_sinks and ota_wires, and its DC operating point equals the whole mixer's with the LO held static (m8 0.1836 mA, inputs 0.2027 V, outputs 0.2994 V, pull 0.363 V at tt).
+
+## Two-tone bench: even bins are not the floor
+
+The extracted core's asymmetry puts second- and fourth-order products of up to 13 uV in the even bins at -25 dBm a tone, so those bins cannot serve as the record's floor. The floor is now what moves at 1 and 7 MHz between the window and one 50 ns earlier, and a product must sit 20 dB above it.
+
+## Two-tone bench: tt clips at -19 dBm a tone
+
+Between -25 and -19 dBm a tone the products at tt grow by 6.5 to 9 dB per dB, and at -19 dBm the products at 9 to 15 MHz also reach about 1 mV, which points to clipping at the output peaks near 0.1 V. tt's two-tone figure is therefore given as the bound from -19 dBm, well below the +15.9 dBm read at -25 dBm.
+
+## Compression bench: not settled at ss_hot and ff_cold
+
+At -9 dBm the record had not settled after 55 ns at ss_hot and ff_cold (0.051 and 0.053 dB in 10 ns against the 0.05 dB check). Every level now settles for 105 ns, which leaves at most 0.024 dB in 10 ns up to each point, and P1dB is read at all four corners.
+
+## I/Q phase spread: the drivers' channel-length draw
+
+With mismatch confined to one group at a time (ss_hot, 10 samples each) the phase sigma was 0.50 deg for the whole switch core, 0.45 deg for the drivers alone, 0.29 deg for the NANDs, 0.25 deg for the inverters, 0.08 deg for the switches, 0.17 deg for the TIAs and 0.03 deg for the bias. One sigma of each device's own parameters showed that the kit's channel-length draw sets it, not the threshold: 0.136 deg per sigma of length on the NAND's xpb and 0.140 deg on the inverter's xp, 0.04 deg or less for every other device. Summed over the four phases this predicts 0.41 deg against 0.45 deg from the drivers' Monte Carlo. The kit draws the length once an instance whatever ng is. Sizing xpb to 30/0.18 um and xp to 50/0.18 um would cut the two terms to 0.112 and 0.102 deg (about 0.33 deg in all) at the cost of 46.3 ps edges instead of 40.2 ps and 0.17 mW more LO power at ss_hot (schematic core), which the gain at the slow corners cannot afford, so the drivers were left as they are.
