@@ -272,17 +272,21 @@ OTA_DC_SWEEP = """alter vpull dc=@pull@
 dc vsweep @low@ @high@ @step@ vout @output_low@ @output_high@ @output_step@
 wrdata @name@ v(in_p) v(in_n) v(pull) v(held) i(vout_p) i(vout_n) v(xamp.d1) v(xamp.d2)"""
 
-CMFB_DC = """* OTA CMFB block run: DC with the outputs and pull held
-.include circuits/ota.spice
-.include benches/sources.spice
-.options itl1=500
-""" + SUPPLIES + """
+# the OTA with its outputs and pull free for sources, inputs held
+CMFB_CELLS = """
 xamp in_p in_n out_p out_n pull ib_i vdd 0 ota_amplifier
 xcmfb out_p out_n vcm pull ib_i vdd 0 ota_cmfb
 xsinks in_p in_n ib_i vdd 0 ota_sinks
 xwires in_p in_n out_p out_n pull ib_i 0 ota_wires
 vin_p in_p 0 @in_p@
 vin_n in_n 0 @in_n@
+"""
+
+CMFB_DC = """* OTA CMFB block run: DC with the outputs and pull held
+.include circuits/ota.spice
+.include benches/sources.spice
+.options itl1=500
+""" + SUPPLIES + CMFB_CELLS + """
 vout_p out_p 0 @output@
 vout_n out_n 0 @output@
 vpull pull 0 @pull@
@@ -300,13 +304,7 @@ CMFB_AC = """* OTA CMFB block run: both outputs driven together, pull free
 .include circuits/ota.spice
 .include benches/sources.spice
 .options itl1=500
-""" + SUPPLIES + """
-xamp in_p in_n out_p out_n pull ib_i vdd 0 ota_amplifier
-xcmfb out_p out_n vcm pull ib_i vdd 0 ota_cmfb
-xsinks in_p in_n ib_i vdd 0 ota_sinks
-xwires in_p in_n out_p out_n pull ib_i 0 ota_wires
-vin_p in_p 0 @in_p@
-vin_n in_n 0 @in_n@
+""" + SUPPLIES + CMFB_CELLS + """
 vout_p out_p 0 dc @output@ ac 1
 vout_n out_n 0 dc @output@ ac 1
 

@@ -69,39 +69,31 @@ with gurquad_ctrl running in Icarus through d_cosim.
 ### Model
 
 model/switch.va and model/ota.va hold the Verilog-A switch and OTA, which OpenVAF compiles into
-build/model (`make model`). A switch carries G(Vg - Va) - G(Vg - Vb), where G is the integral of
-the conductance k s ln(1 + exp((V - Vt)/s)), so the channel keeps its square term in Vds. The OTA
-model has the differential gain with three poles and two zeros (the dominant pole, RZ's zero, the
-output pole, RZ's pole and the right-half-plane feedforward zero), input capacitance to vss and
-across the inputs, a CMFB loop of its own gain and pole, the input sinks as DC currents and a tanh
-limit of fitted sharpness on each side of vcm. RF, CF, Cin and CC stay the kit's devices.
+build/model (`make model`), and model/fit.py holds every fit. A switch carries G(Vg - Va) -
+G(Vg - Vb), where G is the integral of a conductance k s ln(1 + exp((V - Vt)/(n s))) taken against
+the gate and the channel level, with a small series resistance and the channel, overlap, junction
+and drain-source capacitances fitted from an AC run of the core. The OTA is two half circuits.
+Each has a first stage with its pole, the input pair's square and cubic terms and its gate-drain
+capacitance, RZ in series with Cm, and an output current that is a polynomial in the first-stage
+swing x, the pull-down gates' swing c and the output swing v (a100 is m6's transconductance, a200
+and a300 its square and cubic, a011 m8's cross term with the output), each swing behind a plain
+tanh. The CMFB has its own pull node with a fitted gain, pole and Miller capacitors, and the input
+sinks are DC currents. RF, CF, Cin and CC stay the kit's devices.
 
-The model bench (benches/model.py) runs once a corner. It simulates the blocks through the
-corner's netlists: the OTA in its feedback network for the AC fit, the operating point and the
-sinks, its open-loop DC transfer for the limits, one switch's conductance against its gate through
-the core's own ports with its source at the TIA input level, and 12 LO periods of the extracted
-core for the gate waveforms. The gates are replayed in the model as 32-harmonic Fourier series of
-one settled period, and their high level is held to 10 mV of the core's (1.3 mV worst). The
-fitted model then runs at LO + 20 MHz, LO + 1 MHz and with the two tones, and the transistor
-mixer runs at LO + 20 MHz. One bench run took 6.7 to 7.2 CPU minutes, user and system (tt, ss_hot, ff_cold,
-timed).
+The model bench (benches/model.py) runs once a corner and only simulates, calls the fits and
+prints. Its block runs go through the corner's netlists, so they see the extracted core and OTA:
+the OTA in its feedback network for the AC fit, the amplifier open loop with the CMFB broken at
+pull and the input, pull and both outputs swept (0.15 to 0.45 V), the CMFB alone, one switch's
+conductance through the core's own ports at five channel levels, the core's AC admittance, and 12
+LO periods of the core for the gates, replayed as 32-harmonic Fourier series. Every fit stops the
+bench past its bound: the OTA's open loop within 5 % and 3 deg up to twice the loop crossover,
+the switch conductance within 3 %, the CMFB within 5 %, no two poles collapsed and every parameter
+identified. The fitted model then runs at LO + 20 MHz, LO + 1 MHz and with two tones at -25 dBm,
+and the transistor mixer runs at LO + 20 MHz. The transistors' two-tone record,
+model/twotone_iip3.txt, is written by `make twotone` with a digest of the circuit and layout
+files, and the bench prints the agreement only while the digest matches.
 
-| Model bench (clean-clone CI) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Model gain at LO + 20 MHz (dB) | 8.63 | 8.02 | 8.23 | 8.58 |
-| Transistor gain at LO + 20 MHz (dB) | 8.39 | 7.62 | 7.92 | 8.42 |
-| Model IIP3 (dBm) | +12.9 | +6.5 | +7.9 | +22.5 |
-| Transistor IIP3, make twotone (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
-| Difference (dB) | -3.0 | -1.9 | +0.5 | +7.5 |
-
-The model's IIP3 is more than the allowed 1.5 dB from the transistors' at tt, ss_hot and
-ff_cold, and that stands open in signoff/pending. Three attempts at the OTA's limit are in the
-design notes ("Model IIP3 against the transistor two-tone runs"). The model is pessimistic where
-the OTA's limit bends its transfer (tt, ss_hot) and optimistic at ff_cold, where even a linear
-OTA leaves it 8.9 dB above the transistors, so the transistors' products there come from
-something the model does not hold. The model's own rows hold at every corner, and both the model
-and the transistors put every corner above +4 dBm. `make model-if` reruns the fitted tt model with
-nine small tones from 0.1 to 30 MHz (about 23 CPU minutes) for the datasheet's gain curve.
+@@MODEL_TABLE@@
 
 ### Linearity and IF droop
 
@@ -225,10 +217,14 @@ make test     # measurement tests, the core's layout, then signoff run of every 
 `make sim BENCH=loop CORNER=ss_hot` runs any other bench at one corner, and `make plots`
 redraws the datasheet's curves (it needs matplotlib as well, `python3 -m pip install matplotlib`).
 `make twotone` and `make droop` run the hand runs above at the four corners side by side, and
-`make compression` runs at one corner (tt unless CORNER is given). `make model-if` sweeps the
-model fitted in the last signoff run over IF at tt, and `make plots-model` draws it.
-Every bench target first draws and extracts the switch core when the layout script is newer than
-the extraction, and `make layout` does so at any time.
+`make twotone` also rewrites the transistor record model/twotone_iip3.txt, which must be redone
+whenever a circuit or layout file changes. `make compression` runs at one corner (tt unless
+CORNER is given), and `make montecarlo` runs the mixer bench with 30 mismatch samples at tt and
+ss_hot. `make model-tiatone` sets the model OTA against the transistor OTA in the TIA alone with
+two tones, `make model-if` sweeps the model fitted in the last signoff run over IF at tt, and
+`make plots-model` draws it. Every bench target first draws and extracts the switch core and the
+OTA's cells when a layout script or schematic is newer than the extraction, and `make layout`
+does so at any time.
 
 ## Switch core layout
 
@@ -273,6 +269,37 @@ corner.
 | Core bench, worst of five samples | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | I/Q phase error of the switch currents (deg, 2.0 max) | 0.98 | 1.10 | 0.96 | 0.68 |
+
+## OTA layout
+
+![OTA layout](doc/ota_layout.png)
+
+layout/ota.tcl draws the OTA's three leaf cells in Magic from the kit's device generators, one
+script for all three, and writes build/gds/ota_amplifier.gds, ota_cmfb.gds and ota_sinks.gds
+(with ota_cells.gds holding all three for the picture). Each cell is drawn about its vertical
+axis, and the differential nets (in_p and in_n, d1 and d2, out_p and out_n) are mirror images
+about it.
+
+| Group | Arrangement |
+|---|---|
+| Input pair m1, m2 (120 fingers of 40/1 um each) | common centroid over two rows of units of ten fingers (ABBA above BAAB), a dummy at each end of both rows, a well tie between every two units of ten fingers |
+| Loads m3, m4 with RA | interdigitated (ABAB) in two rows with end dummies, the RA pair side by side by the axis with a dummy poly strip each side |
+| Second stage m6a, m6b and m7a, m7b | each pair interdigitated, m6 in the row under the loads it mirrors, m8 at its ends |
+| RZ and Cm | two mirror-image branches, each Cm eight plates of 28.25 x 27.5 um |
+| Sinks ms_p, ms_n | interdigitated about their diode md |
+| CMFB sense resistors, m10 and m11 | side by side in one orientation, end dummies |
+
+The kit allows at most 5625 um2 in one MIM and its generator draws 30 um a side at most, hence
+the eight plates. Magic writes rppd without the EXTBlock layer, so layout/add_extblock.py adds it
+in each resistor's cell before LVS. The extraction (capacitance only) is merged by
+layout/merge_fingers.py into one instance per device with its schematic name, so probes such as
+the noise bench's sink current work on both netlists. Each cell has its own configuration of
+kind analog (signoff/ota_amplifier.toml with the loop bench, ota_cmfb.toml with the cmfb bench,
+ota_sinks.toml with a short bench of the sink current at the TIA input level), and gurquad.toml
+and crossings.toml simulate all three extracted. The routes between the cells are still
+estimated (ota_wires in circuits/ota.spice).
+
+@@OTA_TABLE@@
 
 ## Cost
 
