@@ -17,6 +17,7 @@ CROSSOVER_SHARE = 2.0
 SWITCH_CONDUCTANCE = 0.03
 OUTPUT_STAGE = 0.01
 CMFB_RESPONSE = 0.05
+CMFB_REWEIGHTS = 30
 IDENTIFIED = 0.05
 POLE_SEPARATION = 0.05
 
@@ -455,16 +456,25 @@ def fit_cmfb_ac(frequency, response, gmc, gp, top, bound=CMFB_RESPONSE):
     total = gp / (2 * math.pi * frequency[below[0]])
     band, measured = frequency[keep], response[keep]
 
-    def residual(logs):
+    def residual(logs, weights):
         cp, cmc = np.exp(logs)
-        ratio = np.log(cmfb_response(band, gmc, gp, cp, cmc) / measured)
+        ratio = weights * np.log(cmfb_response(band, gmc, gp, cp, cmc) / measured)
         return np.concatenate([ratio.real, ratio.imag])
 
     best = None
+    weights = np.ones(band.size)
     for share in [0.1, 0.4, 0.8]:
-        result = optimize.least_squares(residual, np.log([total * (1 - share), total * share / 2]))
+        result = optimize.least_squares(residual, np.log([total * (1 - share), total * share / 2]), args=(weights,))
         if best is None or result.cost < best.cost:
             best = result
+
+    # The sweep is logarithmic, so a plain fit favours the low band and leaves its largest miss at
+    # the top. Weights that grow with each point's miss move the fit towards the smallest largest miss.
+    for _ in range(CMFB_REWEIGHTS):
+        miss = np.abs(cmfb_response(band, gmc, gp, *np.exp(best.x)) / measured - 1)
+        weights = weights * (1 + miss / miss.max()) ** 2
+        weights = weights / weights.mean()
+        best = optimize.least_squares(residual, best.x, args=(weights,))
     errors = identification(best.jac, best.fun, ["cp", "cmc"])
     cp, cmc = np.exp(best.x)
     miss = float(np.max(np.abs(cmfb_response(band, gmc, gp, cp, cmc) / measured - 1)))

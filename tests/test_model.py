@@ -292,6 +292,20 @@ def test_cmfb_ac_recovers_its_capacitances():
         fit.fit_cmfb_ac(FREQUENCY, response, 2 * 0.67e-3, 42e-6, 30e6)
 
 
+
+def test_cmfb_ac_weights_lower_the_largest_miss(monkeypatch):
+    # a pole at 150 MHz that the model does not hold leaves its largest miss at the band's top
+    frequency = np.logspace(4, 8, 161)
+    response = fit.cmfb_response(frequency, 1.6e-3, 1e-4, 3e-12, 1.2e-12) / (1 + 1j * frequency / 150e6)
+    _, weighted, _ = fit.fit_cmfb_ac(frequency, response, 1.6e-3, 1e-4, 30e6)
+    monkeypatch.setattr(fit, "CMFB_REWEIGHTS", 0)
+    _, plain, _ = fit.fit_cmfb_ac(frequency, response, 1.6e-3, 1e-4, 30e6)
+    assert weighted < 0.7 * plain
+    # the same response fails a bound between the two
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_cmfb_ac(frequency, response, 1.6e-3, 1e-4, 30e6, bound=0.5 * weighted)
+
+
 # fit_ota on written block runs
 
 def complex_columns(names, frequency, values):

@@ -191,3 +191,7 @@ At -9 dBm the record had not settled after 55 ns at ss_hot and ff_cold (0.051 an
 ## I/Q phase spread: the drivers' channel-length draw
 
 With mismatch confined to one group at a time (ss_hot, 10 samples each) the phase sigma was 0.50 deg for the whole switch core, 0.45 deg for the drivers alone, 0.29 deg for the NANDs, 0.25 deg for the inverters, 0.08 deg for the switches, 0.17 deg for the TIAs and 0.03 deg for the bias. One sigma of each device's own parameters showed that the kit's channel-length draw sets it, not the threshold: 0.136 deg per sigma of length on the NAND's xpb and 0.140 deg on the inverter's xp, 0.04 deg or less for every other device. Summed over the four phases this predicts 0.41 deg against 0.45 deg from the drivers' Monte Carlo. The kit draws the length once an instance whatever ng is. Sizing xpb to 30/0.18 um and xp to 50/0.18 um would cut the two terms to 0.112 and 0.102 deg (about 0.33 deg in all) at the cost of 46.3 ps edges instead of 40.2 ps and 0.17 mW more LO power at ss_hot (schematic core), which the gain at the slow corners cannot afford, so the drivers were left as they are.
+
+## Model bench: the CMFB fit missed its bound on the drawn OTA
+
+On the drawn OTA the model's CMFB response missed the block run by 5.0 to 5.3 % up to 30 MHz at tt, ss_hot and ss_cold, against the fit's 5 % bound, so the model bench stopped at three corners in the first clean-clone CI run after the OTA was drawn. The plain least-squares fit weighs the logarithmic sweep's many low-frequency points and leaves its largest miss at 30 MHz. The fit now reweights each point by its miss for 30 rounds, which moves it towards the smallest largest miss: 2.8 to 3.1 % on the same block runs, with the bound unchanged.
