@@ -33,38 +33,35 @@ which lowers Rin and lifts the slow corners' IIP3. RF is 426 ohm.
 
 ## Results
 
-The transistor rows come from a local `signoff run signoff/gurquad.toml -j 2` with the core
-extracted (build/pex/switch_core.spice), the OTA and bias on the schematic. The model rows and
-the enable rows come from `.ci/run` on a clean clone of the commit that added the model's fault
-(the same design), whose worst transistor figures agree with these to the last digit shown. Gain and I/Q phase
-are the range or the worst over five fixed-seed mismatch samples at each corner. The noise
-figure is an estimate from .noise and Eq. (10.5), not a periodic noise analysis.
+The transistor rows come from the clean-clone CI run of this design (`.ci/run`, empty HOME), with
+the switch core and the OTA's three cells extracted and the bias, RF, CF, Cin and CC on the
+schematic. The model rows come from `signoff sim signoff/gurquad.toml model --samples 0` at each
+corner on the same netlists, run after the CMFB fit was mended (see the design notes). Gain and I/Q phase are the
+range or the worst over five fixed-seed mismatch samples at each corner. The noise figure is an
+estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Conversion gain at LO + 20 MHz (dB) | 6.0 to 10.0 | 8.36 to 8.44 | 7.59 to 7.69 | 7.89 to 7.99 | 8.40 to 8.47 |
-| I/Q phase error (deg) | 2.0 max (1.0 stretch) | 0.92 | 1.12 | 0.97 | 0.62 |
-| I/Q gain error (dB, stretch) | 0.1 max | 0.058 | 0.080 | 0.048 | 0.053 |
+| Conversion gain at LO + 20 MHz (dB) | 6.0 to 10.0 | 8.28 to 8.37 | 7.49 to 7.59 | 7.83 to 7.93 | 8.35 to 8.42 |
+| I/Q phase error (deg) | 2.0 max (1.0 stretch) | 0.80 | 0.93 | 0.84 | 0.54 |
+| I/Q gain error (dB, stretch) | 0.1 max | 0.039 | 0.050 | 0.073 | 0.040 |
 | Supply power (mW) | 15 max at tt | 14.90 | | | |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.86 | 12.34 | 10.65 | 9.67 |
-| OTA loop phase margin, worst case (deg) | 55 min | 60.2 | 62.7 | 62.2 | 57.2 |
-| CMFB phase margin, worst loop (deg) | 55 min | 71.3 | 75.6 | 79.2 | 66.6 |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.90 | 12.38 | 10.67 | 9.70 |
+| OTA loop phase margin, worst case (deg) | 55 min | 59.9 | 62.6 | 61.7 | 57.0 |
+| CMFB phase margin, worst loop (deg) | 55 min | 64.0 | 68.0 | 74.1 | 60.4 |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | Enable with supply up, error when gurquad_ctrl raises ready (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
-| Enable, outputs within 20 mV ahead of ready (ns) | 0 min | 1917 | 1903 | 1847 | 1885 |
-| IIP3, model (dBm) | +4 min | +12.9 | +6.5 | +7.9 | +22.5 |
-| Model against transistors, gain at LO + 20 MHz (dB) | 0.5 max | 0.25 | 0.40 | 0.32 | 0.16 |
-| Model gain at 20 MHz against 1 MHz (dB) | 1.0 max | 0.21 | 0.35 | 0.19 | 0.02 |
+| Enable, outputs within 20 mV ahead of ready (ns) | 0 min | 1914 | 1900 | 1843 | 1882 |
+@@MODEL_ROWS@@
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The 1 deg I/Q phase stretch row
-is missed at ss_hot (sample 4) and the 0.1 dB gain error stretch row is met. Supply power at
-tt is 0.1 mW inside its limit. The loop bench's averaged source takes ff_cold's Rin of 15 ohm at
+and the 0.1 dB gain error stretch row are met on these five samples, but not on thirty
+(Monte Carlo below). Supply power at tt is 0.1 mW inside its limit. The loop bench's averaged source takes ff_cold's Rin of 15 ohm at
 every corner, which is pessimistic at the slow corners. Curves and block figures are in
 the datasheet.
 
-The enable rows come from `signoff sim signoff/gurquad.toml enable --samples 0` at each corner,
-with gurquad_ctrl running in Icarus through d_cosim.
+The enable rows come from the same CI run, with gurquad_ctrl running in Icarus through d_cosim.
 
 ### Model
 
@@ -97,46 +94,66 @@ files, and the bench prints the agreement only while the digest matches.
 
 ### Linearity and IF droop
 
-These are hand runs outside CI, nominal, with the core extracted: `make twotone` (two tones at
-LO + 3 and LO + 5 MHz, -25 dBm each, 1 us window), `make droop` (the mixer bench's tone
-moved to LO + 1 MHz, against the bench's own LO + 20 MHz run) and `make compression` (the mixer
-bench's tone stepped from -40 to -3 dBm). The design targets are an IIP3
-of +6 dBm or more and a droop of at most 0.7 dB, to leave the model's rows room.
+These are hand runs outside CI, nominal. `make twotone` puts two tones at LO + 3 and LO + 5 MHz,
+at -25 and then -19 dBm each, on the design above (core and OTA extracted) and writes the record
+model/twotone_iip3.txt. `make compression` steps the mixer bench's tone from -40 to -3 dBm with
+105 ns of settling at each level; its figures were run with the core extracted and the OTA on the
+schematic, before the OTA was drawn and its Miller branch re-centred. The transistor targets are an IIP3 of +6 dBm or more and a
+droop of at most 0.7 dB, to leave the model's rows room.
 
 | Hand run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| IIP3 on transistors (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
-| IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
-| Gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
-| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | not settled | -9.3 | not settled |
+| IIP3 at -25 dBm a tone, worst of I and Q and of the two products (dBm) | +15.68 | +8.43 | +7.24 | +14.86 |
+| IIP3 at -19 dBm a tone (dBm) | +4.20 | +2.70 | +7.36 | +9.85 |
+| Products' slope between the levels, I at 1 / 7 MHz (dB/dB) | 9.2 / 7.3 | 4.6 / 5.0 | 3.3 / 2.6 | 5.1 / 4.7 |
+| IM3 products at 1 / 7 MHz, I, -25 dBm (uV) | 1.2 / 6.2 | 38.3 / 38.3 | 30.3 / 55.0 | 6.1 / 9.7 |
+| Record's floor at 1 / 7 MHz, I, -25 dBm (uV) | 0.070 / 0.062 | 0.109 / 0.097 | 0.174 / 0.156 | 0.025 / 0.023 |
+| Kind | bound | bound | figure | bound |
+| Input P1dB, tone at LO + 20 MHz (dBm, schematic OTA) | -10.40 | -10.25 | -9.35 | -10.00 |
 
-`make droop` ends with an error although every droop run completes, because `--corner` applies
-every corner to the mixer bench's power row too, and supply power at ff_cold (17.9 mW) is over
-the 15 mW that the specification sets at tt only.
+Only ss_cold's products grow near the cube of the input. At -19 dBm a tone the outputs reach
+about 0.1 V at their troughs and clip, and the products rise 5 to 9 dB for each dB at the other
+corners, so the -19 dBm figures are bounds and below the +6 dBm target at tt and ss_hot. At
+the specified -25 dBm every corner reads +7.2 dBm or more. ss_cold's IIP3 is set by the switches
+and ss_hot's by the OTA's second stage (Design notes, "OTA: m6 in triode at 85 C").
 
-ss_cold's IIP3 is set by the switches and ss_hot's by the OTA's second stage (Design notes,
-"OTA: m6 in triode at 85 C").
+@@DROOP@@
+
+### Monte Carlo
+
+`make montecarlo` runs the mixer bench with 30 fixed-seed mismatch samples at tt and ss_hot on the
+design above. The errors are signed (Q's lead beyond 90 deg, Q's gain over I's).
+
+| Figure | Corner | Nominal | Mean | Sigma | Mean + 3 sigma | Worst |
+|---|---|---|---|---|---|---|
+| I/Q phase error (deg) | tt | -0.037 | -0.276 | 0.406 | -1.49 | -0.93 |
+| I/Q phase error (deg) | ss_hot | -0.053 | -0.342 | 0.498 | -1.84 | -1.06 |
+| I/Q gain error (dB) | tt | -0.005 | -0.002 | 0.061 | -0.19 | +0.19 |
+| I/Q gain error (dB) | ss_hot | -0.006 | 0.000 | 0.078 | -0.23 | +0.21 |
+
+Every sample meets the 2 deg row, but ss_hot's three-sigma tail reaches 1.84 deg, and the
+stretch rows miss on 2 (phase) and 5 (gain) of ss_hot's thirty samples. With mismatch left on in
+one group at a time, the spread comes from the phase drivers, and within them from the kit's
+channel-length draw on the NAND's xpb and the inverter's xp (Design notes, "I/Q phase spread").
+The nominal error is small, and the mean's shift from it is not yet explained.
 
 ### Crossings
 
 The crossings of process, temperature, supply and passives that the four corners miss are a
-configuration of their own, signoff/crossings.toml, which CI runs beside the others. The
-figures below are one local `signoff sim` of each bench at each crossing, nominal, core
-extracted. The cases within 1 dB of a gain or noise limit or 5 deg of a margin are its rows.
+configuration of their own, signoff/crossings.toml, which CI runs beside the others. The cases
+within 1 dB of a gain or noise limit or 5 deg of a margin are its rows. The figures below are
+from the same CI run, core and OTA extracted, gain over five mismatch samples.
 
-| Bench figure | ss, 85 C, 1.08 V, bcs | ff, -40 C, 1.32 V, wcs | ff, 85 C, 1.08 V, bcs | ss, -40 C, 1.08 V, bcs | Limit |
+| Row | ss, 85 C, 1.08 V, bcs | ff, -40 C, 1.32 V, wcs | ff, 85 C, 1.08 V, bcs | ss, -40 C, 1.08 V, bcs | Limit |
 |---|---|---|---|---|---|
-| Gain at LO + 20 MHz (dB) | 6.33 | 9.68 | 7.20 | 6.47 | 6.0 to 10.0 |
-| NF estimate (dB) | 12.97 | 9.32 | 12.19 | 11.20 | 13.5 max |
-| Loop phase margin (deg) | 56.7 | 58.2 | 57.3 | 57.6 | 55 min |
-| CMFB phase margin (deg) | 69.4 | 69.1 | 63.9 | 75.6 | 55 min |
-| Start-up error (mV) | 0.52 | 0.16 | 6.30 | 2.55 | 20 max |
-| Output common-mode error (mV) | 0.84 | 1.24 | 6.76 | 2.90 | |
-| Rin (ohm) | 36.5 | 15.1 | 27.0 | 34.2 | |
+| Gain at LO + 20 MHz (dB) | 6.23 to 6.35 | 9.60 to 9.67 | | 6.41 to 6.52 | 6.0 to 10.0 |
+| NF estimate (dB) | 13.01 | | | | 13.5 max |
+| Loop phase margin, worst case (deg) | 56.5 | 58.5 | 57.2 | 57.3 | 55 min |
+| CMFB phase margin, worst loop (deg) | 61.1 | 65.0 | 57.2 | 69.7 | 55 min |
 
-With five mismatch samples, a local `signoff run signoff/crossings.toml -j 3` read a gain of
-6.29 to 6.41 dB at ss, 85 C, bcs, 6.44 to 6.55 dB at ss, -40 C, bcs and 9.67 to 9.73 dB at ff,
--40 C, wcs, and passed every row. The slow crossings keep about 0.3 dB above the window's floor.
+The slow crossings keep 0.23 dB above the window's floor, and the CMFB margin at ff, 85 C,
+1.08 V is the thinnest common-mode figure (57.2 deg), since the opened TIA now holds the input
+sinks.
 
 ## Planted faults
 
