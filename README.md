@@ -52,7 +52,10 @@ estimate from .noise and Eq. (10.5), not a periodic noise analysis.
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | Enable with supply up, error when gurquad_ctrl raises ready (mV) | 20 max | 0.59 | 0.52 | 2.53 | 0.16 |
 | Enable, outputs within 20 mV ahead of ready (ns) | 0 min | 1914 | 1900 | 1843 | 1882 |
-@@MODEL_ROWS@@
+| IIP3, model (dBm) | +4 min | +13.9 | +10.2 | +9.8 | +14.2 |
+| Model against transistors, gain at LO + 20 MHz (dB) | 0.5 max | 0.22 | 0.30 | 0.23 | 0.18 |
+| Model gain at 20 MHz against 1 MHz (dB) | 1.0 max | 0.27 | 0.48 | 0.29 | 0.02 |
+| Model IIP3 against the transistor record (dB, own row) | 1.5 max | 1.74 | 1.76 | 2.57 | 0.61 |
 
 The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V,
 -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). The 1 deg I/Q phase stretch row
@@ -90,7 +93,37 @@ and the transistor mixer runs at LO + 20 MHz. The transistors' two-tone record,
 model/twotone_iip3.txt, is written by `make twotone` with a digest of the circuit and layout
 files, and the bench prints the agreement only while the digest matches.
 
-@@MODEL_TABLE@@
+One model run took about 7.5 minutes on one core at each corner, the four run side by side
+(`signoff sim signoff/gurquad.toml model --corner C --samples 0 -j 1`).
+
+| Model bench, core and OTA extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Model gain at LO + 20 MHz (dB) | 8.54 | 7.83 | 8.09 | 8.56 |
+| Transistor gain at LO + 20 MHz (dB) | 8.32 | 7.53 | 7.87 | 8.38 |
+| Model IIP3 (dBm) | +13.94 | +10.19 | +9.81 | +14.25 |
+| Transistor IIP3 at -25 dBm a tone, record of make twotone (dBm) | +15.68 | +8.43 | +7.24 | +14.86 |
+| Difference (dB) | -1.74 | +1.76 | +2.57 | -0.61 |
+| OTA open-loop fit, largest miss up to twice the crossover (%) | 1.6 | 0.9 | 1.6 | 3.1 |
+| CMFB fit, largest miss up to 30 MHz (%) | 2.9 | 3.0 | 3.1 | 2.8 |
+| Switch conductance fit, largest miss (%) | 1.5 | 0.4 | 1.6 | 1.6 |
+
+The model's IIP3 agreement misses its 1.5 dB at tt, ss_hot and ss_cold, and that row stands in
+signoff/pending with its three attempts (Design notes, "Model OTA: IIP3 from static fits"). The
+model now has the mechanisms that set the products (m6's square law, the CMFB's ripple and m8's
+cross term), and in the TIA alone it follows the transistors within 1.5 times at ss_hot, ss_cold
+and ff_cold (`make model-tiatone`; hand runs on the schematic OTA). The rest of the difference is
+in the whole mixer: at ss_cold the transistor TIAs make only about 35 % of the mixer's products,
+and the model's front and its TIA in the mixer each read about 1 dB too linear there. At tt the
+transistors' products are a near-cancellation that the model does not reproduce. The model's
+locked rows hold at every corner. `make model-if` reruns the fitted tt model with nine small
+tones from 0.1 to 30 MHz for the datasheet's gain curve.
+
+| TIA alone, products at 2f1 - f2 / 2f2 - f1 (uV) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Transistors, tones at 0.3 / 0.5 MHz | 0.24 / 0.09 | 10.6 / 11.6 | 9.5 / 9.5 | 1.97 / 1.96 |
+| Model, tones at 0.3 / 0.5 MHz | 0.65 / 0.54 | 9.0 / 10.1 | 9.3 / 9.4 | 2.03 / 2.03 |
+| Transistors, tones at 3 / 5 MHz | 0.53 / 2.10 | 12.3 / 18.0 | 10.8 / 19.4 | 2.08 / 3.40 |
+| Model, tones at 3 / 5 MHz | 1.60 / 6.91 | 11.6 / 24.6 | 10.8 / 17.9 | 2.33 / 4.14 |
 
 ### Linearity and IF droop
 
@@ -117,7 +150,11 @@ corners, so the -19 dBm figures are bounds and below the +6 dBm target at tt and
 the specified -25 dBm every corner reads +7.2 dBm or more. ss_cold's IIP3 is set by the switches
 and ss_hot's by the OTA's second stage (Design notes, "OTA: m6 in triode at 85 C").
 
-@@DROOP@@
+`make droop` moves the mixer bench's tone to LO + 1 MHz on the drawn design and compares it with
+the bench's own LO + 20 MHz run. The gain at 1 MHz reads 8.78, 8.27, 8.35 and 8.52 dB and the
+droop to 20 MHz 0.45 (tt), 0.73 (ss_hot), 0.48 (ss_cold) and 0.13 dB (ff_cold), worst of I and Q.
+ss_hot is over the 0.7 dB target, the price of the re-centred Miller branch (0.65 dB before). The
+model's droop row (1 dB) reads 0.48 dB there.
 
 ### Monte Carlo
 
@@ -164,7 +201,7 @@ its row at one corner at least.
 |---|---|---|
 | The switch core's NAND inputs swapped in the layout | tests/faults/swapped_nand_inputs.patch | LVS (switch_core.toml) |
 | RZ left out of the OTA's Miller branches, in the schematic and the drawn amplifier | tests/faults/ota_no_rz.patch | loop_pm_deg (5.2 deg at tt on a patched copy) |
-| RF drawn twice as long (rppd 4/12.6 um) | tests/faults/rf_doubled.patch | iip3_dbm on the model (-6.2 dBm at ss_hot) |
+| RF drawn twice as long (rppd 4/12.6 um) | tests/faults/rf_doubled.patch | not caught: the model bench stops, since the model's outputs leave the range its output stage was fitted over, and iip3_dbm gives no value rather than a failing one (pending) |
 | ready raised after 32 cycles instead of 64 | tests/faults/short_settle_count.patch | logic_bench |
 
 ## Ports
@@ -316,7 +353,28 @@ ota_sinks.toml with a short bench of the sink current at the TIA input level), a
 and crossings.toml simulate all three extracted. The routes between the cells are still
 estimated (ota_wires in circuits/ota.spice).
 
-@@OTA_TABLE@@
+Magic's extraction adds wiring capacitance of 277 and 281 fF at d1 and d2, 195 fF at each output
+and about 670 fF at each input (beside tens of pF of gate and Cin), the first figures after
+contacts were kept to the middle half of each finger (468 fF at d1 before). The schematic has none
+inside the cells. The table gives the loop figures of the whole mixer before and after the drawn
+cells, both with the input sinks in the opened TIA. The schematic column is the loop and cmfb
+benches on the schematic OTA with the first Miller branch (8.5 pF, 1.26 kohm), the drawn column
+the CI run with the re-centred branch (9.3 pF, 1.19 kohm).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss, 85 C, bcs | ff, 85 C, 1.08 V, bcs |
+|---|---|---|---|---|---|---|
+| Loop margin, schematic OTA (deg) | 59.7 | 62.5 | 61.4 | 56.7 | 56.6 | 57.2 |
+| Loop margin, drawn OTA (deg) | 59.9 | 62.6 | 61.7 | 57.0 | 56.5 | 57.2 |
+| CMFB margin, schematic OTA (deg) | 64.8 | 68.9 | 74.8 | 61.2 | 61.9 | 57.7 |
+| CMFB margin, drawn OTA (deg) | 64.0 | 68.0 | 74.1 | 60.4 | 61.1 | 57.2 |
+
+The drawn cells with the first Miller branch read 55.2 deg at ff_cold and at ss, 85 C with bcs
+passives, which is why Cm went up 10 % and RZ down 5 %. Each further degree costs about 0.1 dB of
+the 20 MHz gain at ss_hot, so the 58 deg target was not reached. Each cell's own configuration
+(`signoff run signoff/ota_amplifier.toml` and the others) passes DRC, LVS and its row: loop margin
+57.0 deg at worst, CMFB margin 61.3 deg at worst, and the sinks 0.209 to 0.244 mA at the TIA input
+level (limits 0.18 to 0.28 mA). The amplifier measures 61500 um2, the CMFB 7588 um2 and the sinks
+9007 um2.
 
 ## Cost
 

@@ -13,7 +13,9 @@ each input to vss. A 0.23 mA sink at each input draws 0.1 V across RF, so the in
 switches' sources sit near 0.2 V while the outputs stay at 0.3 V. That gives every switch about
 0.1 V more gate overdrive, which lowers the mixer's input resistance and raises its linearity at
 the slow corners. The CMFB acts on output pull-downs and holds the outputs at vcm. An nMOS mirror
-feeds both OTAs from the ibias reference.
+feeds both OTAs from the ibias reference. The switch core and the OTA's three cells (amplifier,
+CMFB and input sinks) are drawn, and the figures marked as extracted simulate Magic's extraction
+of all four.
 
 Gain is the differential IF amplitude over the open-circuit amplitude of the 50 ohm source, read
 from a tone 20 MHz above the LO. For a tone above the LO, Q leads I by 90 deg at the IF. As an
@@ -166,7 +168,8 @@ the small differences that the layout leaves between the phases.
 
 ![Switch gates, mixer bench, tt, extracted core](gate_pulses.png)
 
-Mixer bench at tt with the extracted core (`make plots`). The four switch gates over two LO
+Mixer bench at tt with the extracted core and the OTA on the schematic, before the OTA was
+drawn (`make plots`, not rerun since; the gates do not depend on the OTA). The four switch gates over two LO
 periods, with the switch's turn-on voltage (5 % of its on-conductance with both ends at 0.3 V)
 dotted. Each gate stays above turn-on for about a quarter period, and neighbouring pulses cross
 near turn-on, so two switches conduct together only briefly at each edge.
@@ -175,7 +178,9 @@ near turn-on, so two switches conduct together only briefly at each edge.
 
 ![OTA loop gain, loop bench, tt, extracted core](loop_gain.png)
 
-Loop bench at tt with the extracted core (`make plots`). The loop gain is read by double injection
+Loop bench at tt with the extracted core and the OTA on the schematic, before the OTA was drawn,
+its Miller branch re-centred and the input sinks added to the opened TIA (`make plots`, not rerun
+since; the drawn OTA's margins are in the tables above). The loop gain is read by double injection
 at the I OTA's outputs in four cases: all switches open, I+ closed onto the source with
 differential and with common-mode injection, and the source averaged over the LO period as a
 resistor of 8(RS + Rin) between the I inputs. The averaged case takes ff_cold's Rin of 15 ohm at
@@ -185,37 +190,47 @@ every corner, which is pessimistic at the slow corners.
 
 ![Gain against IF, model at tt with transistor points](gain_if.png)
 
-The model fitted at tt by the model bench, rerun by `make model-if` with nine tones of 2 mV from
+The first model (a single differential OTA with a limit of fitted sharpness), fitted at tt by
+the model bench on the extracted core and schematic OTA, rerun by `make model-if` with nine tones of 2 mV from
 LO + 0.1 to LO + 30 MHz at once and read over 10 us (0.29 to 10.29 us of the run), drawn by
 `make plots-model`. The points are the transistors' gains from `make droop` (1 MHz) and the
-mixer bench (20 MHz), extracted core. The model is flat to 2 MHz at 8.84 dB and falls by 0.21 dB
-to 20 MHz and 0.32 dB to 30 MHz. It reads 0.25 dB above the transistors at 20 MHz and 0.06 dB
-above them at 1 MHz, so it shows about half of the transistors' 0.39 dB droop.
+mixer bench (20 MHz), extracted core, schematic OTA. This curve was not redrawn for the rebuilt
+model. The model was flat to 2 MHz at 8.84 dB and falls by 0.21 dB
+to 20 MHz and 0.32 dB to 30 MHz. It read 0.25 dB above the transistors at 20 MHz and 0.06 dB
+above them at 1 MHz, so it showed about half of the transistors' 0.39 dB droop. The rebuilt model
+reads 0.27 dB of droop at tt against the drawn design's transistors (tables above).
 
 ## Large-signal behaviour
 
-| Hand run, extracted core | tt | ss_hot | ss_cold | ff_cold |
+| Hand run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input P1dB, tone at LO + 20 MHz (dBm) | -10.4 | no figure (record not settled) | -9.3 | no figure (record not settled) |
-| IIP3, two tones at LO + 3 and LO + 5 MHz, -25 dBm each (dBm) | +15.9 | +8.4 | +7.4 | +15.0 |
-| IM3 products at 1 / 7 MHz, I (uV) | 1.3 / 5.8 | 38.4 / 38.5 | 30.6 / 53.3 | 6.1 / 9.3 |
-| IF droop, gain at 1 MHz against 20 MHz, worst of I and Q (dB) | 0.39 | 0.65 | 0.44 | 0.10 |
+| IIP3 at -25 dBm a tone, core and OTA extracted (dBm) | +15.68 | +8.43 | +7.24 | +14.86 |
+| IIP3 at -19 dBm a tone, core and OTA extracted (dBm) | +4.20 | +2.70 | +7.36 | +9.85 |
+| IM3 products at 1 / 7 MHz, I, -25 dBm (uV) | 1.2 / 6.2 | 38.3 / 38.3 | 30.3 / 55.0 | 6.1 / 9.7 |
+| Input P1dB, tone at LO + 20 MHz, core extracted, OTA schematic (dBm) | -10.40 | -10.25 | -9.35 | -10.00 |
+| IF droop, gain at 1 MHz against 20 MHz, worst of I and Q, core and OTA extracted (dB) | 0.45 | 0.73 | 0.48 | 0.13 |
+
+The two-tone figures come from `make twotone` on the drawn design, which writes the model's
+record. Only ss_cold's products grow near the cube of the input between the two levels. At the
+other corners the outputs clip near 0.1 V at -19 dBm a tone, so those figures are bounds. The
+compression runs (`make compression CORNER=...`) settle for 105 ns at each level and were made on
+the extracted core with the OTA on the schematic, before it was drawn.
 
 ![Gain against input power, compression bench, tt, extracted core](compression.png)
 
-Compression bench at tt with the extracted core, run by `make compression` and drawn by
-`make plots`. The mixer bench's tone at LO + 20 MHz is stepped from -40 to -3 dBm of available
-power, each level a fresh transient with 55 ns of settling and one IF period of record. The gain
+Compression bench at tt with the extracted core and the OTA on the schematic, from the earlier
+run with 55 ns of settling, drawn by `make plots`. The mixer bench's tone at LO + 20 MHz is
+stepped from -40 to -3 dBm of available power, each level a fresh transient with one IF period
+of record. The gain
 stays within 0.02 dB of its small-signal value (8.39 dB on I, 8.38 dB on Q) up to -16 dBm and
 falls steeply above -13 dBm. It is 1 dB down at -10.4 dBm on both I and Q, where each output
-swings about 0.22 V around its 0.3 V common mode. The same run at ss_cold (`make compression CORNER=ss_cold`) is
-1 dB down at -9.3 dBm. At ss_hot and ff_cold the I gain at -9 dBm, the first level past the
-point, moved by 0.051 and 0.053 dB in 10 ns against the 0.05 dB that the post-script allows, so
-those runs give no figure (their unsettled records read -10.2 and -9.9 dBm).
+swings about 0.22 V around its 0.3 V common mode. The runs with 105 ns of settling read -10.40 (tt), -10.25 (ss_hot), -9.35 (ss_cold) and
+-10.00 dBm (ff_cold), with at most 0.024 dB of drift in 10 ns up to each point.
 
 ![Two-tone output spectrum, twotone bench, tt, extracted core](twotone_spectrum.png)
 
-Twotone bench at tt with the extracted core, run by `make twotone` and drawn by `make plots`. The
+Twotone bench at tt with the extracted core and the OTA on the schematic, from the earlier
+single-level run, drawn by `make plots` (not redrawn since). The
 differential I and Q outputs at
 every 1 MHz over the bench's 1 us window, with the tones at 3 and 5 MHz (-25 dBm each) and the
 third-order products at 1 and 7 MHz. The tones reach -20 dBV (98 mV). Every other bin, the
@@ -229,10 +244,10 @@ ready and lo_en on the next edge and bias_en one edge later. The enable bench ru
 Icarus through ngspice's d_cosim with the whole mixer on transistors, the TIA outputs parked at
 vdd before en rises and the LO held until lo_en.
 
-| Enable bench, extracted core | tt | ss_hot | ss_cold | ff_cold |
+| Enable bench, core and OTA extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Output error when ready rises (mV, 20 max) | 0.59 | 0.52 | 2.53 | 0.16 |
-| Outputs within 20 mV ahead of ready (ns, 0 min) | 1917 | 1903 | 1847 | 1885 |
+| Outputs within 20 mV ahead of ready (ns, 0 min) | 1914 | 1900 | 1843 | 1882 |
 
 These come from the clean-clone CI run. The block routes through the kit's ORFS flow with
 23.96 ns of setup slack and 0.099 ns of hold slack at worst over the slow and fast corners with a
@@ -246,3 +261,26 @@ These come from the clean-clone CI run. The block routes through the kit's ORFS 
 the bottom row in the order I+, Q+, I-, Q- with a dummy at each end, each phase driver is stacked
 above its switch, and the four LO lines run along the top edge. The core measures 30.8 by
 39.45 um.
+
+## OTA layout
+
+![OTA layout](ota_layout.png)
+
+`make layout-png` from Magic's GDS of the three OTA cells (layout/ota.tcl), drawn side by side in
+one picture. The amplifier holds the Miller branches at the bottom, RZ, m7, m6 with m8 and RA,
+the loads, the common-centroid input pair in its well and m5 with mb at the top, and measures
+61500 um2. The CMFB (7588 um2) and the sinks (9007 um2) are separate cells. The README's OTA
+layout section gives the matching and what the extraction moved.
+
+## Mismatch
+
+| Mixer bench, 30 samples (make montecarlo) | tt | ss_hot |
+|---|---|---|
+| I/Q phase error, mean / sigma (deg) | -0.28 / 0.41 | -0.34 / 0.50 |
+| I/Q phase error, mean + 3 sigma / worst (deg, 2.0 max) | -1.49 / -0.93 | -1.84 / -1.06 |
+| I/Q gain error, mean / sigma (dB) | 0.00 / 0.061 | 0.00 / 0.078 |
+| I/Q gain error, worst (dB, 0.1 max stretch) | 0.19 | 0.21 |
+
+Core and OTA extracted. The spread is set by the phase drivers (the NAND's xpb and the
+inverter's xp), see the design notes.
+
