@@ -379,23 +379,17 @@ level (limits 0.18 to 0.28 mA). The amplifier measures 61500 um2, the CMFB 7588 
 ## Cost
 
 Before design work, 10 ns of the rough first-cut mixer took 6.2 s of CPU on one thread at tt.
-One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) with
-the extracted core takes 75 s of CPU at tt (`signoff sim signoff/gurquad.toml mixer --corner tt
---samples 0 -j 1`, timed). The two-tone and droop hand runs take about 20 CPU minutes a corner, and the compression run
-about 14 CPU minutes at tt.
-The model bench takes 6.7 to 7.2 CPU minutes a corner (tt, ss_hot, ff_cold, timed), and the flow 57 s.
-CI on a clean clone (`.ci/run`, 8 cores, empty HOME) took 34 min 35 s and 150 CPU minutes: the
-measurement tests (243 passed), the core's layout, then `signoff run` of crossings (PASS),
-gurquad (PASS, 18 rows, with its three planted faults caught in 758 s, most of it the model
-bench rerun at four corners under the RF fault) and switch_core (PASS).
+One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps steps at most) takes
+about 90 s of CPU at tt with the core and OTA extracted. `make twotone` runs both levels in 27 to
+38 minutes a corner on one core, `make compression` 16 to 19 minutes a corner, `make montecarlo`
+60 mixer runs, and the model bench about 7.5 minutes a corner. CI runs the six configurations
+side by side. @@CI@@
 
 ## Release
 
-Every binding row is met. `signoff run --release` was run once for each configuration, locally
-on the design above: switch_core, crossings and gurquad (18 rows, three faults caught) each gave
-SIGNOFF PASS. The model's IIP3 differs from the transistors' by
-more than 1.5 dB at three corners, which is not a row of the locked limits and stays open in
-signoff/pending.
+No release is cut. Every locked row is met, but signoff/pending holds the model's IIP3 agreement
+row (missed at tt, ss_hot and ss_cold) and the planted model fault, which the model bench no
+longer catches by value. Both are listed with their reasons.
 
 ## Files
 

@@ -58,80 +58,84 @@ through 1 kohm. The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs pas
 
 ## Results over the corners
 
-The schematic and extracted-core columns are nominal runs (no mismatch) of the mixer, noise,
-loop, cmfb and startup benches,
-`signoff sim signoff/gurquad.toml BENCH --corner CORNER --samples 0 -j 1`, with `--schematic` for
-the schematic column. In the extracted-core column the switch core is Magic's extraction with its
-fingers merged (`make layout`), and the OTA, bias, CC and TIA networks stay schematics. The
-large-signal rows are hand runs with the extracted core: `make droop`, `make twotone` and
-`make compression`. The model column comes from the model bench in a clean-clone CI run (`.ci/run`), with the model fitted at each corner from block runs that include the extracted core. The rows under
-mismatch (five fixed-seed samples at each corner) are in the README.
+The schematic and extracted columns are nominal runs (no mismatch) of the mixer, noise, loop,
+cmfb and startup benches, `signoff sim signoff/gurquad.toml mixer noise loop cmfb startup
+--corner CORNER --samples 0 -j 1`, with `--schematic` for the schematic column, on the design with
+the re-centred Miller branch. In the extracted column the switch core and the OTA's three cells
+are Magic's extractions with their fingers merged (`make layout`), and the bias, CC and the TIA
+networks stay schematics. Against the schematic, the extraction lowers the loop margin by about
+1.5 deg and the CMFB margin by 1.2 to 1.3 deg, adds 2 to 6 ps to the gate edges and 0.3 to
+0.5 mW to the phase drivers, lowers the slow corners' gain by 0.09 to 0.12 dB, and leaves the
+noise figure within 0.11 dB. The droop, two-tone and compression rows are the hand runs
+`make droop`, `make twotone` and `make compression` (the last with the OTA on the schematic). The
+model column comes from the model bench at each corner on the extracted netlists. The rows under
+mismatch are in the README and under Mismatch below.
 
 ### tt (1.20 V, 27 C)
 
-| Figure | Limit | Schematic | Extracted core | Model |
+| Figure | Limit | Schematic | Core and OTA extracted | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.43 / 8.43 | 8.39 / 8.38 | 8.63 / 8.63 |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.78 / 8.77 | 8.84 / 8.84 |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.39 | 0.21 |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.9 | +12.9 |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.4 |  |
-| I/Q phase error, nominal (deg) | 2.0 max | 0.001 | 0.035 |  |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.33 / 8.33 | 8.33 / 8.32 | 8.55 / 8.54 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.78 / 8.77 | 8.81 / 8.81 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.45 | 0.27 |
+| IIP3, tones at LO + 3 and LO + 5 MHz, -25 dBm (dBm) | +4 min (model) | not run | +15.68 | +13.94 |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.40 (OTA schematic) |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.002 | 0.037 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.84 | 10.86 |  |
-| OTA loop phase margin, worst case (deg) | 55 min | 60.2 | 60.2 |  |
-| CMFB phase margin, worst loop (deg) | 55 min | 71.3 | 71.3 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.87 | 10.89 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 61.4 | 59.9 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 65.2 | 64.0 |  |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.59 | 0.59 |  |
 | Supply power (mW) | 15 max at tt | 14.48 | 14.90 |  |
 
 ### ss_hot (1.08 V, 85 C, wcs passives)
 
-| Figure | Limit | Schematic | Extracted core | Model |
+| Figure | Limit | Schematic | Core and OTA extracted | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.76 / 7.75 | 7.62 / 7.61 | 8.02 / 8.01 |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | 8.37 / 8.36 |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.65 | 0.35 |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +8.4 | +6.5 |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
-| I/Q phase error, nominal (deg) | 2.0 max | 0.003 | 0.051 |  |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.63 / 7.63 | 7.54 / 7.53 | 7.84 / 7.83 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.27 / 8.27 | 8.32 / 8.31 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.73 | 0.48 |
+| IIP3, tones at LO + 3 and LO + 5 MHz, -25 dBm (dBm) | +4 min (model) | not run | +8.43 | +10.19 |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.25 (OTA schematic) |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.006 | 0.053 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.006 |  |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 12.25 | 12.34 |  |
-| OTA loop phase margin, worst case (deg) | 55 min | 62.7 | 62.7 |  |
-| CMFB phase margin, worst loop (deg) | 55 min | 75.6 | 75.6 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 12.28 | 12.37 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 64.1 | 62.6 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 69.2 | 68.0 |  |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.52 | 0.52 |  |
 | Supply power (mW) |  | 12.00 | 12.30 |  |
 
 ### ss_cold (1.08 V, -40 C, wcs passives)
 
-| Figure | Limit | Schematic | Extracted core | Model |
+| Figure | Limit | Schematic | Core and OTA extracted | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.08 / 8.08 | 7.92 / 7.91 | 8.23 / 8.23 |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | 8.43 / 8.42 |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.44 | 0.19 |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +7.4 | +7.9 |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -9.3 |  |
-| I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.048 |  |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 7.99 / 7.99 | 7.87 / 7.87 | 8.10 / 8.09 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.35 / 8.35 | 8.39 / 8.39 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.48 | 0.29 |
+| IIP3, tones at LO + 3 and LO + 5 MHz, -25 dBm (dBm) | +4 min (model) | not run | +7.24 | +9.81 |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -9.35 (OTA schematic) |  |
+| I/Q phase error, nominal (deg) | 2.0 max | 0.002 | 0.049 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.005 |  |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.54 | 10.65 |  |
-| OTA loop phase margin, worst case (deg) | 55 min | 62.2 | 62.2 |  |
-| CMFB phase margin, worst loop (deg) | 55 min | 79.2 | 79.2 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 10.56 | 10.67 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 63.2 | 61.7 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 75.4 | 74.1 |  |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 2.53 | 2.53 |  |
 | Supply power (mW) |  | 11.76 | 12.05 |  |
 
 ### ff_cold (1.32 V, -40 C, bcs passives)
 
-| Figure | Limit | Schematic | Extracted core | Model |
+| Figure | Limit | Schematic | Core and OTA extracted | Model |
 |---|---|---|---|---|
-| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.44 / 8.44 | 8.42 / 8.41 | 8.58 / 8.58 |
-| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | 8.60 / 8.59 |
-| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.10 | 0.02 |
-| IIP3, tones at LO + 3 and LO + 5 MHz (dBm) | +4 min (model) | not run | +15.0 | +22.5 |
-| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | no figure (record not settled) |  |
+| Conversion gain at LO + 20 MHz, I / Q (dB) | 6.0 to 10.0 | 8.38 / 8.38 | 8.39 / 8.38 | 8.57 / 8.56 |
+| Conversion gain at LO + 1 MHz, I / Q (dB) |  | not run | 8.52 / 8.51 | 8.55 / 8.54 |
+| IF droop, 1 to 20 MHz, worst of I and Q (dB) | 1.0 max (model) | not run | 0.13 | 0.02 |
+| IIP3, tones at LO + 3 and LO + 5 MHz, -25 dBm (dBm) | +4 min (model) | not run | +14.86 | +14.25 |
+| Input P1dB, tone at LO + 20 MHz (dBm) |  | not run | -10.00 (OTA schematic) |  |
 | I/Q phase error, nominal (deg) | 2.0 max | 0.000 | 0.021 |  |
 | I/Q gain error, nominal (dB) | 0.1 max (stretch) | 0.000 | 0.004 |  |
-| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 9.66 | 9.67 |  |
-| OTA loop phase margin, worst case (deg) | 55 min | 57.2 | 57.2 |  |
-| CMFB phase margin, worst loop (deg) | 55 min | 66.6 | 66.6 |  |
+| SSB noise figure estimate at 1 MHz (dB) | 13.5 max | 9.68 | 9.70 |  |
+| OTA loop phase margin, worst case (deg) | 55 min | 58.5 | 57.0 |  |
+| CMFB phase margin, worst loop (deg) | 55 min | 61.6 | 60.4 |  |
 | Start-up, output error 2 us after the ramp (mV) | 20 max | 0.16 | 0.16 |  |
 | Supply power (mW) |  | 17.41 | 17.94 |  |
 
@@ -144,7 +148,7 @@ supply power at ff_cold is over 15 mW, which the specification sets at tt only.
 
 ## Block figures
 
-Extracted core, from the same runs.
+Core and OTA extracted, from the same runs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -152,17 +156,16 @@ Extracted core, from the same runs.
 | Worst 10-90 % gate edge (ps) | 31.9 | 46.0 | 42.6 | 23.5 |
 | Switch turn-on voltage (V) | 0.78 | 0.77 | 0.83 | 0.78 |
 | Phase-driver power (mW) | 4.08 | 3.08 | 3.09 | 5.18 |
-| Rin at the RF node (ohm) | 21.4 | 34.4 | 32.1 | 15.1 |
+| Rin at the RF node (ohm) | 21.8 | 34.9 | 32.5 | 15.5 |
 | RF (ohm) | 426 | 471 | 463 | 383 |
 | OTA input noise at 1 MHz (nV/rtHz) | 1.96 | 2.32 | 1.67 | 1.58 |
 | Input sink noise (pA/rtHz) | 5.72 | 5.63 | 5.41 | 5.76 |
-| OTA loop crossover, highest (MHz) | 58 | 45 | 58 | 75 |
+| OTA loop crossover, highest (MHz) | 55 | 43 | 57 | 71 |
 | Output common-mode error (mV) | 1.2 | 0.9 | 3.0 | 1.0 |
 
-Against the schematic, the extracted core adds 2 to 6 ps to the gate edges and 0.3 to 0.5 mW to
-the phase drivers, and narrows the slow corners' windows by 0.6 to 0.8 % of the period. Its
-nominal I/Q phase error (0.02 to 0.05 deg, against 0.003 deg at most on the schematic) comes from
-the small differences that the layout leaves between the phases.
+The nominal I/Q phase error on the extracted netlists (0.02 to 0.05 deg, against 0.006 deg at
+most on the schematic) comes from the small differences that the layout leaves between the
+phases.
 
 ## Phase generator and switches
 
