@@ -195,3 +195,7 @@ With mismatch confined to one group at a time (ss_hot, 10 samples each) the phas
 ## Model bench: the CMFB fit missed its bound on the drawn OTA
 
 On the drawn OTA the model's CMFB response missed the block run by 5.0 to 5.3 % up to 30 MHz at tt, ss_hot and ss_cold, against the fit's 5 % bound, so the model bench stopped at three corners in the first clean-clone CI run after the OTA was drawn. The plain least-squares fit weighs the logarithmic sweep's many low-frequency points and leaves its largest miss at 30 MHz. The fit now reweights each point by its miss for 30 rounds, which moves it towards the smallest largest miss: 2.8 to 3.1 % on the same block runs, with the bound unchanged.
+
+## Planted model fault: the bench stops instead of failing by value
+
+With RF drawn twice as long, the rebuilt model's outputs swing from 0.106 to 0.494 V in the two-tone run, outside the 0.18 to 0.42 V its output stage was fitted over, so the model bench stops at every corner. Its rows then give no value, and signoff counts a planted fault as caught only when a row turns from pass to fail, so rf_doubled is no longer caught (the first model read -6.2 dBm of IIP3 at ss_hot under it). The fit-range guard stays, since a polynomial outside its fit says nothing. The fault stands in signoff/pending until one is chosen that moves the model's figures inside its fitted range.
