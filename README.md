@@ -383,7 +383,11 @@ One mixer run of the bench (55 ns of settling and one 50 ns IF period, 2 ps step
 about 90 s of CPU at tt with the core and OTA extracted. `make twotone` runs both levels in 27 to
 38 minutes a corner on one core, `make compression` 16 to 19 minutes a corner, `make montecarlo`
 60 mixer runs, and the model bench about 7.5 minutes a corner. CI runs the six configurations
-side by side. @@CI@@
+side by side. A clean-clone CI run of this design (`.ci/run`, 8 cores, empty
+HOME) took 31 min 41 s, a little over the 30 minute aim: the tests (350 passed), the layouts, then
+`signoff run` of crossings (PASS), gurquad (OPEN, with only the model's agreement row and the
+planted model fault pending), ota_amplifier, ota_cmfb, ota_sinks and switch_core (each PASS).
+The model bench rerun at four corners under the planted RF fault holds most of gurquad's time.
 
 ## Release
 
